@@ -1,0 +1,14 @@
+# Supplies: VPWR/VPB on net VPWR, VGND/VNB on net VGND (the rules hold for cells placed later too);
+# met1 followpin rails at the cells' rail width (0.48 um), met4 straps that are also the supply pins.
+add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
+add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VNB$}
+global_connect
+
+set_voltage_domain -name CORE -power VPWR -ground VGND
+define_pdn_grid -name core_grid -voltage_domains CORE -pins met4
+add_pdn_stripe -grid core_grid -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid core_grid -layer met4 -width 1.6 -pitch $strap_pitch -offset 1.84
+add_pdn_connect -grid core_grid -layers {met1 met4}
+pdngen

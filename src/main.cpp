@@ -1,0 +1,104 @@
+// elgen: the Elbrix cell generator.
+//   elgen --rules tech/elsite.toml --cell cells/CELL --out build     solve one cell, write its views
+//   elgen --rules tech/elsite.toml --site-lef FILE                    write the SITE LEF
+//   elgen --rules tech/elsite.toml --check                            read and check the rule table
+// A missing or garbled input, an unknown result or an unproved optimum writes nothing and exits 1.
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <string>
+
+#include "cellspec.hpp"
+#include "emit.hpp"
+#include "error.hpp"
+#include "layout.hpp"
+#include "model.hpp"
+#include "netlist.hpp"
+#include "rules.hpp"
+
+namespace fs = std::filesystem;
+using namespace elgen;
+
+namespace {
+
+void write_file(const fs::path& p, const std::string& text) {
+    fs::create_directories(p.parent_path());
+    fs::path tmp = p;
+    tmp += ".tmp";
+    {
+        std::ofstream out(tmp, std::ios::binary);
+        out << text;
+        if (!out) throw std::runtime_error("cannot write " + p.string());
+    }
+    fs::rename(tmp, p);
+}
+
+int usage() {
+    std::cerr << "usage: elgen --rules RULES.toml (--cell cells/CELL --out DIR | --site-lef FILE | --check)\n";
+    return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string rules_path, cell_dir, out_dir, site_lef;
+    bool check = false;
+    for (int i = 1; i < argc; ++i) {
+        std::string a = argv[i];
+        auto next = [&]() -> std::string { return i + 1 < argc ? argv[++i] : std::string(); };
+        if (a == "--rules") rules_path = next();
+        else if (a == "--cell") cell_dir = next();
+        else if (a == "--out") out_dir = next();
+        else if (a == "--site-lef") site_lef = next();
+        else if (a == "--check") check = true;
+        else return usage();
+    }
+    if (rules_path.empty() || (cell_dir.empty() == site_lef.empty() && !check)) return usage();
+    try {
+        Rules R = read_rules(rules_path);
+        if (check) {
+            std::cout << "elgen: " << rules_path << " is consistent with the kit's limits\n";
+            return 0;
+        }
+        if (!site_lef.empty()) {
+            write_file(site_lef, emit_site_lef(R));
+            return 0;
+        }
+        if (out_dir.empty()) return usage();
+        fs::path dir(cell_dir);
+        std::string name = dir.filename().string();
+        CellSpec C = read_cellspec((dir / (name + ".toml")).string(), R.max_sites);
+        if (C.name != name) throw InputError(C.file, 0, "name '" + C.name + "' differs from its folder '" + name + "'");
+        Netlist N = read_cdl((dir / (name + ".cdl")).string());
+        if (N.name != name) throw InputError(N.file, 0, ".SUBCKT " + N.name + " differs from the cell's name " + name);
+        for (auto& p : C.inputs)
+            if (std::find(N.ports.begin(), N.ports.end(), p) == N.ports.end()) throw InputError(C.file, 0, "input " + p + " is no port of the CDL");
+        for (auto& p : C.outputs)
+            if (std::find(N.ports.begin(), N.ports.end(), p) == N.ports.end()) throw InputError(C.file, 0, "output " + p + " is no port of the CDL");
+        Solution S = solve(R, C, N);
+        Layout L = draw(R, C, N, S);
+        // Everything is built in memory first: a failure above writes nothing.
+        std::string mag = emit_mag(R, C, N, L), gds = emit_gds(R, L), lef = emit_lef(R, C, N, L);
+        std::string spice = emit_spice(R, C, N, S), report = emit_report(R, C, S, L);
+        fs::path out(out_dir);
+        write_file(out / "mag" / (name + ".mag"), mag);
+        write_file(out / "gds" / (name + ".gds"), gds);
+        write_file(out / "lef" / (name + ".lef"), lef);
+        write_file(out / "spice" / (name + ".spice"), spice);
+        write_file(out / "report" / (name + ".json"), report);
+        std::cout << "elgen: " << name << " " << S.sites << " sites, levels";
+        for (auto& l : S.levels) std::cout << " " << l.name << "=" << l.value;
+        std::cout << ", re-proof " << S.reproof << ", rlimit count " << S.rlimit_used << "+" << S.rlimit_reproof << " of "
+                  << S.rlimit_given << ", " << S.seconds << " s\n";
+        return 0;
+    } catch (const InputError& e) {
+        std::cerr << "elgen: " << e.what() << "\n";
+        return 1;
+    } catch (const SolveError& e) {
+        std::cerr << "elgen: " << e.what() << "\n";
+        return 1;
+    } catch (const std::exception& e) {
+        std::cerr << "elgen: " << e.what() << "\n";
+        return 1;
+    }
+}

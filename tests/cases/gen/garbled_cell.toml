@@ -1,0 +1,4 @@
+name = "elINV_1"
+kind = logic
+inputs = ["A"]
+outputs = ["Y"]

@@ -1,0 +1,5 @@
+.SUBCKT elINV_1 A VGND VNB VPB VPWR Y
+* The nfet is one grid step under the least width the combined models bin (0.42 um).
+MN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.415 l=0.15
+MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ENDS

@@ -1,0 +1,4 @@
+* A schematic whose .SUBCKT never ends.
+.SUBCKT elINV_1 A VGND VNB VPB VPWR Y
+MN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

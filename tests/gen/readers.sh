@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# The rule table, CDL and cell TOML readers: a garbled line fails naming file and line; a missing
+# file fails; a rule value just past its kit limit is refused; a template value out of its window too.
+. "$(dirname "$0")/lib.sh"
+
+# Rule table: a value just past the kit's limit (li.3 is 0.17; 0.165 is one grid step under).
+sed 's/^li_space          = 0.17 /li_space          = 0.165/' "$RULES" > "$WORK/past.toml"
+grep -q '^li_space          = 0.165' "$WORK/past.toml" || fail "could not plant li_space = 0.165"
+expect_error "li1 spacing just past li.3" "past.toml:[0-9]+: 'li_space' = 0.165 is past the kit's li.3" -- --rules "$WORK/past.toml" --check
+# ... and at the limit it is taken.
+"$ELGEN" --rules "$RULES" --check >/dev/null && ok "the library's table is taken" || fail "the library's table was refused"
+# A cut size other than the kit's.
+sed 's/^licon_size        = 0.17 /licon_size        = 0.175/' "$RULES" > "$WORK/cut.toml"
+expect_error "licon size other than licon.1" "cut.toml:[0-9]+: 'licon_size' = 0.175 is past the kit's licon.1" -- --rules "$WORK/cut.toml" --check
+# A template value one grid step outside the window its rules give (nwell edge above 1.07).
+sed 's/^nwell_bottom = 1.06$/nwell_bottom = 1.075/' "$RULES" > "$WORK/nwell.toml"
+expect_error "nwell edge just outside its window" "nwell.toml:[0-9]+: 'nwell_bottom' = 1.075" -- --rules "$WORK/nwell.toml" --check
+# An access row too near a rail for m1.2 (0.17 is the track the rail blocks).
+sed 's/^access_rows = \[0.51,/access_rows = [0.17, 0.51,/' "$RULES" > "$WORK/row.toml"
+expect_error "access row under the rail" "row.toml:[0-9]+: access row 0.17 is too near a rail" -- --rules "$WORK/row.toml" --check
+# A garbled line and a missing file.
+{ head -5 "$RULES"; echo "diff_width = = 0.15"; } > "$WORK/garbled.toml"
+expect_error "garbled rule table" "garbled.toml:6:" -- --rules "$WORK/garbled.toml" --check
+expect_error "missing rule table" "nothere.toml: cannot be read" -- --rules "$WORK/nothere.toml" --check
+# A length off the 5 nm grid.
+sed 's/^poly_space        = 0.21 /poly_space        = 0.212/' "$RULES" > "$WORK/grid.toml"
+expect_error "length off the 5 nm grid" "grid.toml:[0-9]+: 'poly_space' = 0.212 is not on the 0.005 um grid" -- --rules "$WORK/grid.toml" --check
+
+# CDL: garbled line, missing file, missing .ENDS, a width under the least the models bin.
+make_cell elINV_1 "$CASES/garbled.cdl" "$REPO/cells/elINV_1/elINV_1.toml"
+expect_error "garbled CDL line" "elINV_1.cdl:4: cannot read 'RX1'" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
+make_cell elINV_1 "$CASES/no_ends.cdl" "$REPO/cells/elINV_1/elINV_1.toml"
+expect_error "CDL without .ENDS" "elINV_1.cdl:[0-9]+: .SUBCKT elINV_1 has no .ENDS" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
+make_cell elINV_1 "$CASES/narrow.cdl" "$REPO/cells/elINV_1/elINV_1.toml"
+expect_error "device under 0.42 um" "elINV_1.cdl:3: MN: w below the template's least width" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
+rm -f "$WORK/cells/elINV_1/elINV_1.cdl"
+expect_error "missing CDL" "elINV_1.cdl: cannot be read" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
+
+# Cell TOML: garbled line, missing file, rlimit that is no count.
+make_cell elINV_1 "$REPO/cells/elINV_1/elINV_1.cdl" "$CASES/garbled_cell.toml"
+expect_error "garbled cell TOML" "elINV_1.toml:2:" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
+make_cell elINV_1 "$REPO/cells/elINV_1/elINV_1.cdl" "$CASES/bad_rlimit.toml"
+expect_error "rlimit that is no count" "elINV_1.toml:[0-9]+: 'rlimit' must be a positive whole number" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
+rm -f "$WORK/cells/elINV_1/elINV_1.toml"
+expect_error "missing cell TOML" "elINV_1.toml: cannot be read" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
+[[ ! -e $WORK/out ]] && ok "no failed run wrote anything" || fail "a failed run wrote $(ls -R "$WORK/out")"
+finish
