@@ -1,0 +1,105 @@
+# Elbrix: SKY130 standard cells around the capacitively boosted pass-transistor switch.
+#   make          build everything under build/ (generator, cells, extraction, Liberty, Verilog, block)
+#   make views    copy the built views that are committed into views/
+#   make check    unit tests, the build, and sign-off of both sets (signoff's last line is the verdict)
+SHELL := /bin/bash
+.ONESHELL:
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON      ?= python3
+VENV        := .venv
+VPY         := $(VENV)/bin/python
+NUM_CORES   ?= $(shell nproc)
+export PYTHONPATH := $(CURDIR)/python
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+
+CELLS       := elINV_1 elTAPVPWRVGND_1
+CORNERS     := tt_025C_1v80 ss_100C_1v60
+SETS        := central full
+ELGEN       := build/elgen/elgen
+RULES       := tech/elsite.toml
+# Each stage prints its time and keeps it in build/ci-stages.txt for the CI log's summary.
+STAMP       = @mkdir -p build; echo "stage $@: $$(( $$(date +%s) - $$t0 )) s" | tee -a build/ci-stages.txt
+
+.PHONY: all deps venv elgen cells extract char block views unit check signoff-central signoff-full clean
+all: cells extract char block
+
+deps:
+	bash tools/install_deps.sh
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt | deps
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# The generator, against the z3-solver wheel of the venv (never the machine's Debian z3 headers).
+elgen: $(ELGEN)
+$(ELGEN): $(VENV)/.done $(wildcard src/*.cpp src/*.hpp) src/CMakeLists.txt | deps
+	t0=$$(date +%s)
+	z3=$$($(VPY) -c 'import z3, os; print(os.path.dirname(z3.__file__))')
+	cmake -S src -B build/elgen -DZ3_PREFIX=$$z3 -Wno-dev > /dev/null
+	cmake --build build/elgen -j $(NUM_CORES)
+	$(STAMP)
+
+# Cells: each solved by elgen into build/{mag,gds,lef,spice,report}; the SITE LEF from the table.
+cells: build/lef/elsite.lef $(foreach c,$(CELLS),build/mag/$(c).mag)
+build/lef/elsite.lef: $(ELGEN) $(RULES)
+	$(ELGEN) --rules $(RULES) --site-lef $@
+build/mag/%.mag: $(ELGEN) $(RULES) cells/%/*.cdl cells/%/*.toml
+	$(ELGEN) --rules $(RULES) --cell cells/$* --out build
+
+# Extraction of the committed layout (views/mag) by signoff: the netlist that is characterised.
+extract: $(foreach c,$(CELLS),build/extracted/$(c).spice)
+$(foreach c,$(CELLS),build/extracted/$(c).spice) &: $(foreach c,$(CELLS),views/mag/$(c).mag cells/$(c)/$(c).cdl)
+	t0=$$(date +%s)
+	signoff extract signoff/elbrix.toml -D set=central $(CELLS)
+	$(STAMP)
+
+# Characterisation (one ngspice run per cell, arc and corner), Liberty per set and corner, Verilog.
+char: $(foreach s,$(SETS),$(foreach k,$(CORNERS),build/lib/$(s)/elbrix__$(k).lib)) $(foreach c,$(CELLS),build/verilog/$(c).v)
+CHAR_JSON := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/char/$(c)/$(k).json))
+$(CHAR_JSON) &: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c)/$(c).toml) $(wildcard python/elbrix/char/*.py)
+	t0=$$(date +%s)
+	for k in $(CORNERS); do $(VPY) -m elbrix.char run --set central --corner $$k --jobs $(NUM_CORES); done
+	$(STAMP)
+build/lib/%/elbrix__tt_025C_1v80.lib build/lib/%/elbrix__ss_100C_1v60.lib: $(CHAR_JSON) signoff/cells-%.toml views/lef/elsite.lef
+	$(VPY) -m elbrix.char liberty --set $*
+$(foreach c,$(CELLS),build/verilog/$(c).v) &: build/lib/full/elbrix__tt_025C_1v80.lib
+	$(VPY) -m elbrix.char verilog --set full
+
+# The central block: OpenROAD place and route, Magic stream-out of the committed cells.
+block: build/block/central/6_final.gds
+build/block/central/6_final.gds: structures/central/central.v $(wildcard views/lef/*.lef views/mag/*.mag flow/*.tcl flow/*.sh flow/*.py)
+	t0=$$(date +%s)
+	NUM_CORES=$(NUM_CORES) PYTHON=$(VPY) flow/block.sh
+	$(STAMP)
+
+# Committed views, copied from build/ after a passing run (signoff's rebuilt check compares them).
+views: cells char
+	cp build/mag/*.mag views/mag/
+	cp build/lef/*.lef views/lef/
+	mkdir -p views/lib views/verilog
+	cp build/lib/full/*.lib views/lib/
+	cp build/verilog/*.v views/verilog/
+
+unit: $(ELGEN)
+	t0=$$(date +%s)
+	(cd build/elgen && ctest --output-on-failure)
+	$(VPY) -m pytest -q tests
+	$(STAMP)
+
+signoff-central: all
+	t0=$$(date +%s)
+	signoff run signoff/elbrix.toml -D set=central
+	$(STAMP)
+signoff-full: signoff-central
+	t0=$$(date +%s)
+	signoff run signoff/elbrix.toml -D set=full
+	$(STAMP)
+
+check: unit signoff-full
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+# Elbrix
+
+Elbrix is a small SKY130 standard-cell library built around the capacitively boosted
+pass-transistor switch of *FPGA Interconnection Networks with Capacitive Boosting in Strong and Weak
+Inversion* (Sections 2.3 and 3.2): NMOS pass gates driven through a minimum NMOS Isolator with a
+PMOS Trimmer beside it, and a non-skewed restorer behind. Its cells sit on a dense template, SITE
+`elsite` (0.46 x 2.38 um, seven met1 tracks), and are laid out by the project's own generator,
+`elgen` (C++17, z3 and Boost.Polygon), which solves each cell's layout for on-track pin access.
+The cells are characterised with the project's own ngspice runs and routed in real OpenROAD blocks.
+
+Built today: elINV_1 and elTAPVPWRVGND_1, with every view, and a small routed block. What is not
+built or not met yet is in `signoff/pending`, the one list of it.
+
+## Commands
+
+On a fresh machine of the `chip` kind, as root:
+
+    make          # installs what is missing (tools/install_deps.sh, the venv), builds everything under build/
+    make check    # the tests (ctest, pytest) and sign-off of both sets
+
+`make views` copies the built views that are committed (`views/`) from `build/`. `.ci/run` is CI:
+it installs, runs `make check`, and prints each stage's time and `signoff/pending`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command (`signoff help`); it is the project's sign-off.
+`make check` runs `signoff run signoff/elbrix.toml -D set=central` and, unless that fails,
+`-D set=full`. Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+means that everything that failed is on `signoff/pending`; no release is cut while it holds a row.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `tech/elsite.toml` | the rule table: every number of the template beside the kit rule that fixes it, and the layer maps |
+| `cells/CELL/` | the hand-written schematic `CELL.cdl` (the LVS truth) and `CELL.toml` (function, input pins, solver effort) |
+| `src/` | `elgen`, the generator: readers, the z3 grid problem, the Magic/GDS/LEF/SPICE writers |
+| `python/elbrix/char/` | the characteriser: ngspice runs, Liberty per set and corner, Verilog |
+| `flow/`, `structures/` | the OpenROAD block flow and the blocks' netlists |
+| `benches/` | ngspice benches and what each must measure |
+| `views/` | the committed views (`.mag`, LEF, Liberty, Verilog), copied from `build/` by `make views` |
+| `signoff/` | the sign-off configuration of both sets and `signoff/pending` |
+| `spec/` | the specification, locked (equal copies of the project's lock) |
+| `tests/` | unit tests; `cases/` inputs written here, `fixtures/` files from elsewhere, `faults/` planted bugs |
+| `reports/`, `doc/` | short reports, each naming the run that made it; the review tables |
+
+## Packages
+
+The venv (`requirements.txt`) holds z3-solver (elgen compiles against the wheel's `z3++.h` and links
+its `libz3`; the machine's Debian z3 headers are not used), pytest and klayout. OR-Tools and gdstk,
+which the plan names, come with the parts that import them (the CP-SAT peer). toml++ comes from
+Debian (`libtomlplusplus-dev`).
