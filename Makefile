@@ -20,9 +20,9 @@ SETS        := central full
 ELGEN       := build/elgen/elgen
 RULES       := tech/elsite.toml
 # Each stage prints its time and keeps it in build/ci-stages.txt for the CI log's summary.
-STAMP       = @mkdir -p build; echo "stage $@: $$(( $$(date +%s) - $$t0 )) s" | tee -a build/ci-stages.txt
+stamp       = @mkdir -p build; echo "stage $(1): $$(( $$(date +%s) - $$t0 )) s" | tee -a build/ci-stages.txt
 
-.PHONY: all deps venv elgen cells extract char block views unit check signoff-central signoff-full clean
+.PHONY: all deps venv elgen cells extract char block views own-checks unit check signoff-central signoff-full clean
 all: cells extract char block
 
 deps:
@@ -41,7 +41,7 @@ $(ELGEN): $(VENV)/.done $(wildcard src/*.cpp src/*.hpp) src/CMakeLists.txt | dep
 	z3=$$($(VPY) -c 'import z3, os; print(os.path.dirname(z3.__file__))')
 	cmake -S src -B build/elgen -DZ3_PREFIX=$$z3 -Wno-dev > /dev/null
 	cmake --build build/elgen -j $(NUM_CORES)
-	$(STAMP)
+	$(call stamp,elgen build)
 
 # Cells: each solved by elgen into build/{mag,gds,lef,spice,report}; the SITE LEF from the table.
 cells: build/lef/elsite.lef $(foreach c,$(CELLS),build/mag/$(c).mag)
@@ -55,15 +55,15 @@ extract: $(foreach c,$(CELLS),build/extracted/$(c).spice)
 $(foreach c,$(CELLS),build/extracted/$(c).spice) &: $(foreach c,$(CELLS),views/mag/$(c).mag cells/$(c)/$(c).cdl)
 	t0=$$(date +%s)
 	signoff extract signoff/elbrix.toml -D set=central $(CELLS)
-	$(STAMP)
+	$(call stamp,extraction)
 
 # Characterisation (one ngspice run per cell, arc and corner), Liberty per set and corner, Verilog.
 char: $(foreach s,$(SETS),$(foreach k,$(CORNERS),build/lib/$(s)/elbrix__$(k).lib)) $(foreach c,$(CELLS),build/verilog/$(c).v)
 CHAR_JSON := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),build/char/$(c)/$(k).json))
 $(CHAR_JSON) &: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c)/$(c).toml) $(wildcard python/elbrix/char/*.py)
 	t0=$$(date +%s)
-	for k in $(CORNERS); do $(VPY) -m elbrix.char run --set central --corner $$k --jobs $(NUM_CORES); done
-	$(STAMP)
+	$(VPY) -m elbrix.char run --set full --jobs $(NUM_CORES)
+	$(call stamp,characterisation)
 build/lib/%/elbrix__tt_025C_1v80.lib build/lib/%/elbrix__ss_100C_1v60.lib: $(CHAR_JSON) signoff/cells-%.toml views/lef/elsite.lef
 	$(VPY) -m elbrix.char liberty --set $*
 $(foreach c,$(CELLS),build/verilog/$(c).v) &: build/lib/full/elbrix__tt_025C_1v80.lib
@@ -74,7 +74,7 @@ block: build/block/central/6_final.gds
 build/block/central/6_final.gds: structures/central/central.v $(wildcard views/lef/*.lef views/mag/*.mag flow/*.tcl flow/*.sh flow/*.py)
 	t0=$$(date +%s)
 	NUM_CORES=$(NUM_CORES) PYTHON=$(VPY) flow/block.sh
-	$(STAMP)
+	$(call stamp,central block)
 
 # Committed views, copied from build/ after a passing run (signoff's rebuilt check compares them).
 views: cells char
@@ -84,20 +84,27 @@ views: cells char
 	cp build/lib/full/*.lib views/lib/
 	cp build/verilog/*.v views/verilog/
 
+# Own checks (architecture, section 7) that signoff does not make: Magic's GDS of each committed
+# .mag equals elgen's on drawn layers. The block's router count is checked inside flow/block.sh.
+own-checks: cells
+	t0=$$(date +%s)
+	$(VPY) -m elbrix.views.drawn_equal $(CELLS)
+	$(call stamp,own checks)
+
 unit: $(ELGEN)
 	t0=$$(date +%s)
 	(cd build/elgen && ctest --output-on-failure)
 	$(VPY) -m pytest -q tests
-	$(STAMP)
+	$(call stamp,unit tests)
 
-signoff-central: all
+signoff-central: all own-checks
 	t0=$$(date +%s)
 	signoff run signoff/elbrix.toml -D set=central
-	$(STAMP)
+	$(call stamp,signoff central)
 signoff-full: signoff-central
 	t0=$$(date +%s)
 	signoff run signoff/elbrix.toml -D set=full
-	$(STAMP)
+	$(call stamp,signoff full)
 
 check: unit signoff-full
 

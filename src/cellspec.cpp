@@ -36,7 +36,9 @@ CellSpec read_cellspec(const std::string& path, int template_max_sites) {
     }
     for (auto&& [k, node] : top) {
         std::string key(k.str());
-        if (key != "name" && key != "kind" && key != "inputs" && key != "outputs" && key != "function" && key != "solve")
+        // [char] belongs to the characteriser.
+        if (key != "name" && key != "kind" && key != "inputs" && key != "outputs" && key != "function" && key != "solve" &&
+            key != "char")
             throw InputError(path, line_of(node), "unknown key '" + key + "'");
     }
     auto str = [&](const char* key) {

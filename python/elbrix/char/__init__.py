@@ -12,6 +12,7 @@ The flow, one module a step:
     liberty   one Liberty per set and corner from those JSON files
     libreader reading a Liberty back (for the Verilog)
     verilog   behavioural Verilog with specify delays, from the Liberty
+    errors    CharError: a figure that cannot be made stops the run (exit 1)
 
 Command line: python -m elbrix.char {run,liberty,verilog} --set SET (see __main__).
 """

@@ -1,0 +1,1 @@
+"""Own checks on the committed views."""
