@@ -1,13 +1,11 @@
 #include "cellspec.hpp"
 
-#include <toml++/toml.hpp>
-
 #include "error.hpp"
+#include "toml_file.hpp"
 
 namespace elgen {
 
 namespace {
-long line_of(const toml::node& n) { return static_cast<long>(n.source().begin.line); }
 
 std::vector<std::string> strings(const std::string& file, const toml::table& top, const char* key) {
     const toml::node* n = top.get(key);
@@ -26,14 +24,7 @@ std::vector<std::string> strings(const std::string& file, const toml::table& top
 CellSpec read_cellspec(const std::string& path, int template_max_sites) {
     CellSpec C;
     C.file = path;
-    toml::table top;
-    try {
-        top = toml::parse_file(path);
-    } catch (const toml::parse_error& e) {
-        const auto& src = e.source();
-        if (src.begin.line == 0) throw InputError(path, 0, std::string("cannot be read: ") + std::string(e.description()));
-        throw InputError(path, static_cast<long>(src.begin.line), std::string(e.description()));
-    }
+    toml::table top = parse_toml(path);
     for (auto&& [k, node] : top) {
         std::string key(k.str());
         // [char] belongs to the characteriser.

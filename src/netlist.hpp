@@ -1,4 +1,4 @@
-// The cell's hand-written schematic (cells/CELL/CELL.cdl): one .SUBCKT of MOS devices.
+// The cell's schematic (cells/CELL/CELL.cdl), written as a netlist and never derived from layout: one .SUBCKT of MOS devices.
 #pragma once
 #include <string>
 #include <vector>

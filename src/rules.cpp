@@ -2,9 +2,9 @@
 
 #include <cmath>
 #include <sstream>
-#include <toml++/toml.hpp>
 
 #include "error.hpp"
+#include "toml_file.hpp"
 #include "kit_limits.hpp"
 
 namespace elgen {
@@ -23,7 +23,6 @@ Coord Rules::tmpl(const std::string& k) const {
 
 namespace {
 
-long line_of(const toml::node& n) { return static_cast<long>(n.source().begin.line); }
 
 double number(const std::string& file, const toml::node& n, const std::string& key) {
     if (auto v = n.value<double>()) return *v;
@@ -66,14 +65,7 @@ std::string fmt_um(Coord c) {
 Rules read_rules(const std::string& path) {
     Rules R;
     R.file = path;
-    toml::table top;
-    try {
-        top = toml::parse_file(path);
-    } catch (const toml::parse_error& e) {
-        const auto& src = e.source();
-        if (src.begin.line == 0) throw InputError(path, 0, std::string("cannot be read: ") + std::string(e.description()));
-        throw InputError(path, static_cast<long>(src.begin.line), std::string(e.description()));
-    }
+    toml::table top = parse_toml(path);
 
     // [rules]: each known to the kit, none past the kit's limit.
     const toml::table& rules = table_at(path, top, "rules");

@@ -1,5 +1,6 @@
 """Shared fixtures of the characteriser's tests: a reduced-grid characterisation of elINV_1 and
-elTAPVPWRVGND_1 (tt) from the frozen netlists in tests/cases/char, made once per session."""
+elTAPVPWRVGND_1 (tt) from the frozen extracted netlists in tests/fixtures/char (files from signoff
+extract), made once per session."""
 
 from __future__ import annotations
 
@@ -15,7 +16,8 @@ if str(ROOT / "python") not in sys.path:
 from elbrix.char import project, runner  # noqa: E402
 from elbrix.char.grid import Grid  # noqa: E402
 
-CASES = ROOT / "tests" / "cases" / "char"
+CASES = ROOT / "tests" / "cases" / "char"        # inputs written for these tests
+FIXTURES = ROOT / "tests" / "fixtures" / "char"  # netlists that signoff extract wrote
 # 3 x 3 around the point of the hand deck (tests/cases/char/elINV_1_point.sp): 0.1 ns, 10 fF.
 SMALL_GRID = Grid((0.02, 0.1, 0.5), (0.002, 0.01, 0.05))
 
@@ -44,7 +46,7 @@ def central(tmp_path_factory) -> dict[str, dict]:
     """elINV_1 and elTAPVPWRVGND_1 at tt, from the frozen netlists, on SMALL_GRID."""
     folder = tmp_path_factory.mktemp("char_central")
     names = ("elINV_1", "elTAPVPWRVGND_1")
-    results = characterise_many([(project.cell_toml(ROOT, n), CASES / f"{n}.spice") for n in names],
+    results = characterise_many([(project.cell_toml(ROOT, n), FIXTURES / f"{n}.spice") for n in names],
                                 SMALL_GRID, folder)
     return dict(zip(names, results))
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT, characterise, corner
+from conftest import CASES, FIXTURES, ROOT, characterise, corner
 from elbrix.char import CharError, project, runner
 from elbrix.char.deck import FAILED
 from elbrix.char.grid import Grid
@@ -52,7 +52,7 @@ def test_bad_model_name_fails(tmp_path):
 def test_unknown_model_section_fails(tmp_path):
     cell = project.load_cell(INV_TOML)
     nokit = project.Corner("nokit_025C_1v80", "nokit", 1.8, 25.0)
-    job = runner.prepare(cell, nokit, CASES / "elINV_1.spice", ONE_POINT, tmp_path, tmp_path / "x.json")
+    job = runner.prepare(cell, nokit, FIXTURES / "elINV_1.spice", ONE_POINT, tmp_path, tmp_path / "x.json")
     with pytest.raises(CharError, match="nokit not found"):
         runner.characterise([job], project.models_path(), 2, runner.Log(quiet=True))
 

@@ -1,4 +1,4 @@
-"""Each kind of figure the characteriser reports, at one point, against a deck written by hand
+"""Each kind of figure the characteriser reports, at one point, against a deck written apart from the characteriser
 (tests/cases/char/elINV_1_point.sp: plain .tran and .meas at 0.1 ns, 10 fF, tt) and hand
 formulas: C = Q / V, P = V * I, E = V * Q - C * V^2 - leakage."""
 
@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, SMALL_GRID
+from conftest import CASES, FIXTURES, SMALL_GRID
 from elbrix.char import project
 
 VDD = 1.8
@@ -24,7 +24,7 @@ def hand(tmp_path_factory) -> dict[str, float]:
     folder = tmp_path_factory.mktemp("hand")
     deck = (CASES / "elINV_1_point.sp").read_text().replace("@MODELS@", str(project.models_path()))
     (folder / "elINV_1_point.sp").write_text(deck)
-    shutil.copy(CASES / "elINV_1.spice", folder)
+    shutil.copy(FIXTURES / "elINV_1.spice", folder)
     done = subprocess.run(["ngspice", "-b", "elINV_1_point.sp"], cwd=folder, capture_output=True,
                           text=True, stdin=subprocess.DEVNULL)
     assert done.returncode == 0, done.stdout + done.stderr

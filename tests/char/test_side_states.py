@@ -1,5 +1,5 @@
-"""The slowest side state on a real circuit: tstO21AI_1 (Y = !((A1 | A2) & B1), a hand-written
-test fixture). B1 -> Y falls through B1 in series with A1 || A2; with both A1 and A2 high the
+"""The slowest side state on a real circuit: tstO21AI_1 (Y = !((A1 | A2) & B1), a netlist written
+for the tests). B1 -> Y falls through B1 in series with A1 || A2; with both A1 and A2 high the
 two parallel pull-downs are fastest, so that state must not be the one tabulated."""
 
 from __future__ import annotations

@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT, SMALL_GRID, corner
+from conftest import CASES, FIXTURES, ROOT, SMALL_GRID, corner
 from elbrix.char import CharError, libreader, liberty, project, verilog
 
 MID = SMALL_GRID.mid
@@ -98,7 +98,7 @@ def test_verilog_compiles(library, tmp_path, defines):
 def test_stale_figures_are_refused(tmp_path, inverter):
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     netlist = project.netlist_path(tmp_path, "elINV_1")
-    shutil.copy(CASES / "elINV_1.spice", netlist)
+    shutil.copy(FIXTURES / "elINV_1.spice", netlist)
     result = liberty.result_path(tmp_path, "elINV_1", "tt_025C_1v80")
     result.parent.mkdir(parents=True)
     result.write_text(json.dumps(inverter))

@@ -1,4 +1,4 @@
-* elINV_1 at one grid point, written by hand to cross-check the characteriser (tests/char).
+* elINV_1 at one grid point, a plain .meas deck written apart from the characteriser, to cross-check it (tests/char).
 * Corner tt_025C_1v80 (models section tt, 1.8 V, 25 C). Input slew 0.1 ns (20-80 %): a straight
 * 0-100 % ramp of 0.1 / 0.6 = 0.166667 ns. Load 10 fF. @MODELS@ is the kit's combined model
 * library, filled in by the test. A rises at 1 ns (Y falls), falls at 11 ns (Y rises).

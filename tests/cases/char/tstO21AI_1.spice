@@ -1,4 +1,4 @@
-* tstO21AI_1: Y = !((A1 | A2) & B1), written by hand for the characteriser's tests (no layout).
+* tstO21AI_1: Y = !((A1 | A2) & B1), written as a netlist for the characteriser's tests (no layout).
 * Pull-down: A1 || A2 in series with B1 (B1 next to Y); pull-up: A1 - A2 in series, parallel to B1.
 .subckt tstO21AI_1 A1 A2 B1 VGND VNB VPB VPWR Y
 XNA1 n1 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -33,7 +33,7 @@ means that everything that failed is on `signoff/pending`; no release is cut whi
 | folder | what |
 |---|---|
 | `tech/elsite.toml` | the rule table: every number of the template beside the kit rule that fixes it, and the layer maps |
-| `cells/CELL/` | the hand-written schematic `CELL.cdl` (the LVS truth) and `CELL.toml` (function, input pins, solver effort) |
+| `cells/CELL/` | the schematic `CELL.cdl`, written as a netlist and never derived from layout (the LVS truth), and `CELL.toml` (function, input pins, solver effort) |
 | `src/` | `elgen`, the generator: readers, the z3 grid problem, the Magic/GDS/LEF/SPICE writers |
 | `python/elbrix/char/` | the characteriser: ngspice runs, Liberty per set and corner, Verilog |
 | `flow/`, `structures/` | the OpenROAD block flow and the blocks' netlists |

@@ -1,22 +1,24 @@
 # Design review: the project's table
 
 Each finding of the plan's design review (DR1 to DR15), with the test or run of the project that
-shows it, or `open` and the step of the build order (architecture, section 13) that will.
+shows it, or `open` and the step of the build order (architecture, section 13) that will. Figures
+named "the 2-core run" come from `taskset -c 0,1 bash .ci/run` on a clean clone with shared/ beside
+it and an empty HOME, on 2026-12-19 (this machine: 8 cores, pinned to 2; `make check` 121 s).
 
 | id | finding, short | shown by | state |
 |---|---|---|---|
 | DR1 | elMUX2B_1 with A1 = 1 held and S rising may stop below the restorer's threshold | the select-edge study at tt and ss; signoff logic on elMUX2B_1 and elXOR2_1 | open: build order 4 |
 | DR2 | the boosted gate node has memory; Liberty vs signoff's settled start | signoff arcs on elMUX2B_1; mux2b_boost's history cases | open: build order 4 and 5 |
 | DR3 | the central block names cells not drawn yet (MIN_BUF, FILL_CELLS) | `flow/block.sh`: no buffering or repair, gaps filled with elTAPVPWRVGND_1 (one site, so every gap fills); signoff `routed` in both sets | shown for the elINV_1 block; the block with every central cell is build order 7 |
-| DR4 | one limits file and one Liberty for both sets | `signoff/elbrix.toml` (`name = "elbrix-$set"`, includes `spec/elbrix.limits.toml`, `spec/$set.limits.toml`, `signoff/cells-$set.toml`), a Liberty per set (`build/lib/central`, `views/lib`); `make check` runs `-D set=central` and `-D set=full` | RUNS |
-| DR5 | a build that writes into views/ compares each view with itself | the build writes under `build/` only; `make views` copies; `[[rebuilt]]` in `signoff/cells-full.toml` compares `views/{mag,lef,lib,verilog}` with `build/` | RUNS |
+| DR4 | one limits file and one Liberty for both sets | `signoff/elbrix.toml` (`name = "elbrix-$set"`, includes `spec/elbrix.limits.toml`, `spec/$set.limits.toml`, `signoff/cells-$set.toml`), a Liberty per set (`build/lib/central`, `views/lib`); `make check` runs `-D set=central` and `-D set=full` | shown: in the 2-core run, central ends SIGNOFF OPEN with only the mux2b rows open, full with the mux2k row too |
+| DR5 | a build that writes into views/ compares each view with itself | the build writes under `build/` only; `make views` copies; `[[rebuilt]]` in `signoff/cells-full.toml` compares `views/{mag,lef,lib,verilog}` with `build/` | shown: signoff rebuilt, 9 of 9 items, in every CI run |
 | DR6 | OpenROAD's pin access skips pins with no net | the access cross-check | open: build order 3 |
 | DR7 | capping counts at 3 hides the scorer fault | the scorer fault on a tests/cases cell | open: build order 3 |
 | DR8 | the dropped-spacing fault may never fail drc | signoff faults, drop_spacing caught by drc | open: build order 2 |
-| DR9 | characterisation at a naive script's rate takes hours | `python -m elbrix.char run`: one ngspice process per cell, arc and corner, grid swept inside the deck, adaptive step; runs and seconds per run in the CI log | RUNS |
-| DR10 | a four-level optimum proved three times is out of reach for large cells | elgen's objective has three levels (width, least access, sum), routing as feasibility; per-cell rlimit counts and times in `build/report/CELL.json` | RUNS |
+| DR9 | characterisation at a naive script's rate takes hours | `python -m elbrix.char run`: one ngspice process per cell, arc and corner, grid swept inside the deck, adaptive step; runs and seconds per run in the CI log | shown: the 2-core run made 6 ngspice runs, 5.0 s per run (about 4.4 s of it loading the models), 15.3 s wall on 2 workers, for 2 cells at 2 corners |
+| DR10 | a four-level optimum proved three times is out of reach for large cells | elgen's objective has three levels (width, least access, sum), routing as feasibility; per-cell rlimit counts and times in `build/report/CELL.json` | shown for the first model: elINV_1 246,892 + 299,431 (re-proof) of 5,000,000, 0.13 s; elTAPVPWRVGND_1 843 + 1,187, 0.02 s; the general model is build order 2 |
 | DR11 | build steps too big for one issue | each issue's closing note gives its flow-run times | ongoing |
-| DR12 | the CI budget scaled from 8 cores | stage times in the CI log; `.ci/run` under `taskset -c 0,1` | RUNS |
+| DR12 | the CI budget scaled from 8 cores | stage times in the CI log; `.ci/run` under `taskset -c 0,1` | shown: the 2-core run, stage times (s): installs 8, elgen build 17, unit tests 53, extraction 1, characterisation 16, central block 2, own checks 0, signoff central 12, signoff full 11; about 4 core-minutes of the budget of 100 |
 | DR13 | own checks do not read signoff/pending | the access check's tests | open: build order 3 |
 | DR14 | the scorer takes elsite's rows on the kit's cells | the kit baseline on hd inv_1 and mux2_1 | open: build order 3 |
 | DR15 | datasheets need the sign-off's results | CI's datasheet step after sign-off | open: build order 17 |
