@@ -37,7 +37,7 @@ done
 
 echo "block: stream $block to GDS (magic, cells from views/mag)"
 TOP=$block TECH_LEF=$PLATFORM_DIR/lef/sky130_fd_sc_hd.tlef DEF_IN=$OUT_DIR/6_final.def \
-  GDS_OUT=$OUT_DIR/6_final.gds MAG_DIR=views/mag LEF_DIR=views/lef \
+  GDS_OUT=$OUT_DIR/6_final.gds MAG_DIR=views/mag \
   magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" flow/def2gds.tcl \
   < /dev/null > "$OUT_DIR/magic.log" 2>&1 || true   # magic's exit code says nothing: judge its output
 grep -q "^def2gds: wrote" "$OUT_DIR/magic.log" && [[ -s $OUT_DIR/6_final.gds ]] || {

@@ -1,7 +1,6 @@
 # Stream a routed block to GDS with Magic, its cells taken from the committed layouts views/mag/*.mag.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/def2gds.tcl </dev/null
-# Environment: TOP (the DEF's DESIGN), TECH_LEF (the platform copy's), DEF_IN, GDS_OUT, MAG_DIR (views/mag),
-# LEF_DIR (views/lef, for a cell's size where its .mag has no FIXED_BBOX).
+# Environment: TOP (the DEF's DESIGN), TECH_LEF (the platform copy's), DEF_IN, GDS_OUT, MAG_DIR (views/mag).
 # Magic writes each cell from its .mag as signoff streams it alone, so the block holds the cells as now
 # drawn; the routing (DEF wires, vias, power grid, pins) lands in the top cell.
 proc need_env {name} {
@@ -16,7 +15,6 @@ set tech_lef [need_env TECH_LEF]
 set def_in   [need_env DEF_IN]
 set gds_out  [need_env GDS_OUT]
 set mag_dir  [need_env MAG_DIR]
-set lef_dir  [need_env LEF_DIR]
 
 # The masters that the DEF places.
 set handle [open $def_in]
@@ -39,22 +37,11 @@ foreach cell $masters {
     quit -noprompt
   }
   load $mag_dir/$cell -dereference
-  # DEF places a cell by its abutment box (LEF SIZE), which Magic takes from FIXED_BBOX.
+  # DEF places a cell by its abutment box (LEF SIZE), which Magic takes from FIXED_BBOX; elgen
+  # writes it into every .mag.
   if {[catch {property FIXED_BBOX} bbox] || $bbox eq ""} {
-    set size {}
-    if {[file exists $lef_dir/$cell.lef]} {
-      set handle [open $lef_dir/$cell.lef]
-      regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [read $handle] -> width height
-      close $handle
-      set size [list $width $height]
-    }
-    if {$size eq ""} {
-      puts stderr "def2gds: $cell has neither FIXED_BBOX nor a LEF SIZE"
-      quit -noprompt
-    }
-    box values 0um 0um [lindex $size 0]um [lindex $size 1]um
-    property FIXED_BBOX [box values]
-    puts "def2gds: $cell has no FIXED_BBOX; took $size um from its LEF"
+    puts stderr "def2gds: $mag_dir/$cell.mag has no FIXED_BBOX"
+    quit -noprompt
   }
 }
 

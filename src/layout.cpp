@@ -123,8 +123,7 @@ void draw_tap(const Rules& R, const Solution& S, Layout& L) {
 
 }  // namespace
 
-Layout draw(const Rules& R, const CellSpec& C, const Netlist& N, const Solution& S) {
-    (void)N;
+Layout draw(const Rules& R, const CellSpec& C, const Solution& S) {
     Layout L;
     L.cell = C.name;
     L.width = S.sites * R.tmpl("site_width");

@@ -8,6 +8,6 @@
 
 namespace elgen {
 
-Layout draw(const Rules& R, const CellSpec& C, const Netlist& N, const Solution& S);
+Layout draw(const Rules& R, const CellSpec& C, const Solution& S);
 
 }  // namespace elgen

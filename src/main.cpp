@@ -76,10 +76,10 @@ int main(int argc, char** argv) {
         for (auto& p : C.outputs)
             if (std::find(N.ports.begin(), N.ports.end(), p) == N.ports.end()) throw InputError(C.file, 0, "output " + p + " is no port of the CDL");
         Solution S = solve(R, C, N);
-        Layout L = draw(R, C, N, S);
+        Layout L = draw(R, C, S);
         // Everything is built in memory first: a failure above writes nothing.
         std::string mag = emit_mag(R, C, N, L), gds = emit_gds(R, L), lef = emit_lef(R, C, N, L);
-        std::string spice = emit_spice(R, C, N, S), report = emit_report(R, C, S, L);
+        std::string spice = emit_spice(C, N, S), report = emit_report(C, S, L);
         fs::path out(out_dir);
         write_file(out / "mag" / (name + ".mag"), mag);
         write_file(out / "gds" / (name + ".gds"), gds);

@@ -120,8 +120,8 @@ void build_pair(const Rules& R, const CellSpec& C, const Device& nf, const Devic
     H.push_back(poly_x0 >= k(R.rule("poly_space") / 2) && poly_x1 <= W - k(R.rule("poly_space") / 2));
     const Coord npc_half = half + R.rule("npc_enc_licon");
     H.push_back(xp - k(npc_half) >= k(R.rule("npc_space") / 2) && xp + k(npc_half) <= W - k(R.rule("npc_space") / 2));
-    // The poly contact may not sit on a diffusion contact column of this pair while the diffusion
-    // rows are apart in y (it lies in the middle band), so no further poly rule binds here.
+    // The poly pad lies in the poly contact row, which the table's own check keeps poly.4 and
+    // licon.14 clear of both diffusion rows; no poly-to-diffusion rule binds in x.
 
     // li1 shapes, by net.
     auto nrows = ndiff_contact_rows(R, nf.w);
