@@ -14,7 +14,7 @@ export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-CELLS       := elINV_1 elTAPVPWRVGND_1
+CELLS       := elINV_1 elTAPVPWRVGND_1 elCONB_1
 CORNERS     := tt_025C_1v80 ss_100C_1v60
 SETS        := central full
 ELGEN       := build/elgen/elgen
@@ -22,7 +22,7 @@ RULES       := tech/elsite.toml
 # Each stage prints its time and keeps it in build/ci-stages.txt for the CI log's summary.
 stamp       = @mkdir -p build; echo "stage $(1): $$(( $$(date +%s) - $$t0 )) s" | tee -a build/ci-stages.txt
 
-.PHONY: all deps venv elgen cells extract char block views own-checks unit check signoff-central signoff-full clean
+.PHONY: all deps venv elgen cells extract char block views peer own-checks unit check signoff-central signoff-full clean
 all: cells extract char block
 
 deps:
@@ -43,7 +43,7 @@ $(ELGEN): $(VENV)/.done $(wildcard src/*.cpp src/*.hpp) src/CMakeLists.txt | dep
 	cmake --build build/elgen -j $(NUM_CORES)
 	$(call stamp,elgen build)
 
-# Cells: each solved by elgen into build/{mag,gds,lef,spice,report}; the SITE LEF from the table.
+# Cells: each solved by elgen into build/{problem,mag,gds,lef,spice,report}; the SITE LEF from the table.
 cells: build/lef/elsite.lef $(foreach c,$(CELLS),build/mag/$(c).mag)
 build/lef/elsite.lef: $(ELGEN) $(RULES)
 	$(ELGEN) --rules $(RULES) --site-lef $@
@@ -83,17 +83,26 @@ views: cells char
 	mkdir -p views/lib views/verilog
 	cp build/lib/full/*.lib views/lib/
 	cp build/verilog/*.v views/verilog/
+	if [[ -f build/reports/generator.md ]]; then cp build/reports/generator.md reports/; fi
 
-# Own checks (architecture, section 7) that signoff does not make: Magic's GDS of each committed
-# .mag equals elgen's on drawn layers. The block's router count is checked inside flow/block.sh.
-own-checks: cells
+# The CP-SAT peer solves each cell's grid problem and must reach elgen's optimum, level by level.
+peer: cells
+	t0=$$(date +%s)
+	$(VPY) -m elbrix.peer check-all --problems build/problem --reports build/report --out build/peer $(CELLS)
+	$(VPY) -m elbrix.peer report --reports build/report --peer build/peer --out build/reports/generator.md \
+	  --run "make peer on $$(nproc) cores, $$(date -u +%Y-%m-%d)" $(CELLS)
+	$(call stamp,peer)
+
+# Own checks (architecture, section 7) that signoff does not make: the peer, and Magic's GDS of each
+# committed .mag equal to elgen's on drawn layers. The block's router count is checked inside flow/block.sh.
+own-checks: cells peer
 	t0=$$(date +%s)
 	$(VPY) -m elbrix.views.drawn_equal $(CELLS)
 	$(call stamp,own checks)
 
 unit: $(ELGEN)
 	t0=$$(date +%s)
-	(cd build/elgen && ctest --output-on-failure)
+	(cd build/elgen && ctest --output-on-failure -j $(NUM_CORES))
 	$(VPY) -m pytest -q tests
 	$(call stamp,unit tests)
 

@@ -6,6 +6,7 @@
 #include "geom.hpp"
 #include "model.hpp"
 #include "netlist.hpp"
+#include "problem.hpp"
 #include "rules.hpp"
 
 namespace elgen {
@@ -14,8 +15,8 @@ std::string emit_mag(const Rules& R, const CellSpec& C, const Netlist& N, const 
 std::string emit_gds(const Rules& R, const Layout& L);
 std::string emit_lef(const Rules& R, const CellSpec& C, const Netlist& N, const Layout& L);
 std::string emit_site_lef(const Rules& R);
-std::string emit_spice(const CellSpec& C, const Netlist& N, const Solution& S);
-std::string emit_report(const CellSpec& C, const Solution& S, const Layout& L);
+std::string emit_spice(const CellSpec& C, const Netlist& N, const Problem& P, const Solution& S);
+std::string emit_report(const CellSpec& C, const Problem& P, const Solution& S, const Layout& L);
 
 std::string fmt_um(Coord c);  // 0.005 um resolution, fixed form
 

@@ -38,6 +38,7 @@ struct Layout {
     Coord width = 0, height = 0;
     std::map<std::string, std::vector<Rect>> layers;
     std::map<std::string, std::vector<Rect>> net_li1;  // li1 by net, for LEF pins and OBS
+    std::map<std::string, std::vector<Rect>> net_met1; // met1 inside the cell by net (rails apart)
     std::vector<Label> labels;
     void add(const std::string& layer, Rect r) { layers[layer].push_back(r); }
 };

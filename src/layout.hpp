@@ -4,10 +4,11 @@
 #include "geom.hpp"
 #include "model.hpp"
 #include "netlist.hpp"
+#include "problem.hpp"
 #include "rules.hpp"
 
 namespace elgen {
 
-Layout draw(const Rules& R, const CellSpec& C, const Solution& S);
+Layout draw(const Rules& R, const CellSpec& C, const Problem& P, const Solution& S);
 
 }  // namespace elgen

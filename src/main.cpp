@@ -1,5 +1,6 @@
 // elgen: the Elbrix cell generator.
-//   elgen --rules tech/elsite.toml --cell cells/CELL --out build     solve one cell, write its views
+//   elgen --rules tech/elsite.toml --cell cells/CELL --out build     solve one cell, write its problem and views
+//   elgen --rules tech/elsite.toml --cell cells/CELL --problem FILE   write the grid problem only
 //   elgen --rules tech/elsite.toml --site-lef FILE                    write the SITE LEF
 //   elgen --rules tech/elsite.toml --check                            read and check the rule table
 // A missing or garbled input, an unknown result or an unproved optimum writes nothing and exits 1.
@@ -14,6 +15,7 @@
 #include "layout.hpp"
 #include "model.hpp"
 #include "netlist.hpp"
+#include "problem.hpp"
 #include "rules.hpp"
 
 namespace fs = std::filesystem;
@@ -34,14 +36,14 @@ void write_file(const fs::path& p, const std::string& text) {
 }
 
 int usage() {
-    std::cerr << "usage: elgen --rules RULES.toml (--cell cells/CELL --out DIR | --site-lef FILE | --check)\n";
+    std::cerr << "usage: elgen --rules RULES.toml (--cell cells/CELL (--out DIR | --problem FILE) | --site-lef FILE | --check)\n";
     return 2;
 }
 
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string rules_path, cell_dir, out_dir, site_lef;
+    std::string rules_path, cell_dir, out_dir, site_lef, problem_only;
     bool check = false;
     for (int i = 1; i < argc; ++i) {
         std::string a = argv[i];
@@ -50,6 +52,7 @@ int main(int argc, char** argv) {
         else if (a == "--cell") cell_dir = next();
         else if (a == "--out") out_dir = next();
         else if (a == "--site-lef") site_lef = next();
+        else if (a == "--problem") problem_only = next();
         else if (a == "--check") check = true;
         else return usage();
     }
@@ -64,7 +67,7 @@ int main(int argc, char** argv) {
             write_file(site_lef, emit_site_lef(R));
             return 0;
         }
-        if (out_dir.empty()) return usage();
+        if (out_dir.empty() && problem_only.empty()) return usage();
         fs::path dir(cell_dir);
         std::string name = dir.filename().string();
         CellSpec C = read_cellspec((dir / (name + ".toml")).string(), R.max_sites);
@@ -75,12 +78,19 @@ int main(int argc, char** argv) {
             if (std::find(N.ports.begin(), N.ports.end(), p) == N.ports.end()) throw InputError(C.file, 0, "input " + p + " is no port of the CDL");
         for (auto& p : C.outputs)
             if (std::find(N.ports.begin(), N.ports.end(), p) == N.ports.end()) throw InputError(C.file, 0, "output " + p + " is no port of the CDL");
-        Solution S = solve(R, C, N);
-        Layout L = draw(R, C, S);
-        // Everything is built in memory first: a failure above writes nothing.
-        std::string mag = emit_mag(R, C, N, L), gds = emit_gds(R, L), lef = emit_lef(R, C, N, L);
-        std::string spice = emit_spice(C, N, S), report = emit_report(C, S, L);
+        Problem P = build_problem(R, C, N);
+        // The problem is written before the solve, so that the peer can judge an infeasible one too.
+        if (!problem_only.empty()) {
+            write_file(problem_only, problem_json(P));
+            return 0;
+        }
         fs::path out(out_dir);
+        write_file(out / "problem" / (name + ".json"), problem_json(P));
+        Solution S = solve(P, C);
+        Layout L = draw(R, C, P, S);
+        // The views are built in memory first: a failure above writes none of them.
+        std::string mag = emit_mag(R, C, N, L), gds = emit_gds(R, L), lef = emit_lef(R, C, N, L);
+        std::string spice = emit_spice(C, N, P, S), report = emit_report(C, P, S, L);
         write_file(out / "mag" / (name + ".mag"), mag);
         write_file(out / "gds" / (name + ".gds"), gds);
         write_file(out / "lef" / (name + ".lef"), lef);

@@ -97,6 +97,8 @@ Netlist read_cdl(const std::string& path) {
                 else if (key == "l") d.l = parse_size(path, ln, "l", val);
                 else if (key == "m" || key == "mult" || key == "nf") {
                     if (val != "1") throw InputError(path, ln, key + "=" + val + ": only single devices are drawn; write each finger");
+                } else if (key == "ad" || key == "as" || key == "pd" || key == "ps") {
+                    // Junction areas and perimeters are the simulator's; the layout draws its own.
                 } else throw InputError(path, ln, "unknown device parameter '" + key + "'");
             }
             if (pos.size() != 6) throw InputError(path, ln, "a device needs name, drain, gate, source, body and model");

@@ -104,7 +104,7 @@ Rules read_rules(const std::string& path) {
                           "column_x0", "column_pitch", "rail_met1_width", "rail_li1_width"})
         take(tm, "template", k);
     for (const char* k : {"ndiff_bottom", "pdiff_top", "polycont_y0", "ndiff_top_max", "pdiff_bottom_min", "nwell_bottom",
-                          "nwell_overhang", "nsdm_top", "psdm_bottom", "tap_psdm_top", "tap_nsdm_bottom", "ptap_bottom",
+                          "nwell_overhang", "nsdm_top", "psdm_bottom", "rail_implant", "tap_psdm_top", "tap_nsdm_bottom", "ptap_bottom",
                           "ptap_top", "ntap_bottom", "ntap_top", "tap_width"})
         take(rows, "rows", k);
     {
@@ -167,16 +167,22 @@ Rules read_rules(const std::string& path) {
          "psdm_bottom", "must keep licon.9 to the poly licon and psd.5a to the lowest p diffusion");
     need(t["nsdm_top"] >= rr("implant_width") && t["height"] - t["psdm_bottom"] >= rr("implant_width"), "nsdm_top",
          "implant bands must keep nsd.1/psd.1");
-    need(t["tap_psdm_top"] <= t["psdm_bottom"] - rr("implant_space"), "tap_psdm_top", "must keep psd.2 to a logic cell's psdm band");
-    need(t["tap_nsdm_bottom"] >= t["nsdm_top"] + rr("implant_space"), "tap_nsdm_bottom",
-         "must keep nsd.2 to a logic cell's nsdm band");
-    need(t["ptap_bottom"] >= rr("diff_space") / 2, "ptap_bottom", "must keep half of difftap.3 to the rail line");
+    // A tap's implants: the logic cells' own at both rail lines, so that no tap meets a logic cell corner to corner.
+    need(2 * t["rail_implant"] >= rr("implant_width"), "rail_implant", "the band across a rail line must keep nsd.1/psd.1");
+    need(t["tap_psdm_top"] >= t["psdm_bottom"] + rr("implant_width"), "tap_psdm_top",
+         "must overlap a logic cell's psdm band by nsd.1/psd.1, so that the two merge without a neck");
+    need(t["tap_nsdm_bottom"] >= t["tap_psdm_top"] && t["tap_nsdm_bottom"] >= t["nsdm_top"] + rr("implant_space"), "tap_nsdm_bottom",
+         "must lie above the tap's psdm and keep nsd.2 to a logic cell's nsdm band");
+    need(t["ptap_bottom"] >= t["rail_implant"] + rr("implant_enc_diff"), "ptap_bottom", "must keep psd.5a above the rail-line nsdm");
     need(t["ptap_top"] + rr("implant_enc_diff") <= t["tap_psdm_top"] && t["ptap_top"] <= t["nwell_bottom"] - rr("ptap_space_nwell"),
          "ptap_top", "must keep psd.5a inside the tap's psdm band and difftap.11 to the nwell");
     need(t["ntap_bottom"] >= t["tap_nsdm_bottom"] + rr("implant_enc_diff") &&
              t["ntap_bottom"] >= t["nwell_bottom"] + rr("nwell_enc_ntap"),
          "ntap_bottom", "must keep nsd.5a inside the tap's nsdm band and difftap.10 inside the nwell");
-    need(t["ntap_top"] <= t["height"] - rr("diff_space") / 2, "ntap_top", "must keep half of difftap.3 to the rail line");
+    need(t["ntap_top"] <= t["height"] - t["rail_implant"] - rr("implant_enc_diff"), "ntap_top",
+         "must keep nsd.5a below the rail-line psdm");
+    need(t["ntap_top"] - t["ntap_bottom"] >= rr("licon_size") + 2 * rr("licon_enc_tap_end"), "ntap_top",
+         "the ntap must hold a licon with licon.7");
     need(t["tap_width"] >= rr("licon_size") && t["tap_width"] <= t["site_width"] - rr("diff_space"), "tap_width",
          "must hold a licon and keep difftap.3 to the next tap");
     need(t["ptap_top"] - t["ptap_bottom"] >= rr("licon_size") + 2 * rr("licon_enc_tap_end"), "ptap_top",

@@ -1,14 +1,18 @@
 // central: the smallest routed block of the central set, for signoff's [routed] check.
-// Two chains of six elINV_1 (even length: out_x = in_x). Supplies are not ports here:
-// the flow connects VPWR/VPB to net VPWR and VGND/VNB to net VGND and makes their pins.
-module central (in_a, in_b, out_a, out_b);
+// Two chains of six elINV_1 (even length: out_x = in_x), and an elCONB_1 whose HI and LO each drive
+// an elINV_1 to a port (out_zero = !HI, out_one = !LO). Supplies are not ports here: the flow
+// connects VPWR/VPB to net VPWR and VGND/VNB to net VGND and makes their pins.
+module central (in_a, in_b, out_a, out_b, out_zero, out_one);
   input  in_a;
   input  in_b;
   output out_a;
   output out_b;
+  output out_zero;
+  output out_one;
 
   wire a1, a2, a3, a4, a5;
   wire b1, b2, b3, b4, b5;
+  wire tie_hi, tie_lo;
 
   elINV_1 inv_a0 (.A(in_a), .Y(a1));
   elINV_1 inv_a1 (.A(a1),   .Y(a2));
@@ -23,4 +27,8 @@ module central (in_a, in_b, out_a, out_b);
   elINV_1 inv_b3 (.A(b3),   .Y(b4));
   elINV_1 inv_b4 (.A(b4),   .Y(b5));
   elINV_1 inv_b5 (.A(b5),   .Y(out_b));
+
+  elCONB_1 tie0   (.HI(tie_hi), .LO(tie_lo));
+  elINV_1  inv_hi (.A(tie_hi), .Y(out_zero));
+  elINV_1  inv_lo (.A(tie_lo), .Y(out_one));
 endmodule

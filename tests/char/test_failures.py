@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, FIXTURES, ROOT, characterise, corner
-from elbrix.char import CharError, project, runner
+from elbrix.char import CharError, logic, project, runner
 from elbrix.char.deck import FAILED
 from elbrix.char.grid import Grid
 from elbrix.char.ngspice import Run, records, run_deck
@@ -31,7 +31,7 @@ def test_command_line_fails_without_netlists(tmp_path):
     """The whole command, on a copy of the project's configuration with nothing extracted."""
     for part in ("signoff/elbrix.toml", "signoff/cells-central.toml", "spec/elbrix.limits.toml",
                  "spec/central.limits.toml", "cells/elINV_1/elINV_1.toml",
-                 "cells/elTAPVPWRVGND_1/elTAPVPWRVGND_1.toml"):
+                 "cells/elTAPVPWRVGND_1/elTAPVPWRVGND_1.toml", "cells/elCONB_1/elCONB_1.toml"):
         (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / part, tmp_path / part)
     env = dict(os.environ, PYTHONPATH=str(ROOT / "python"))
@@ -58,9 +58,23 @@ def test_unknown_model_section_fails(tmp_path):
 
 
 def test_failed_measure_fails(tmp_path):
-    """An output that never switches: ngspice says 'failed' in every pass of the case."""
+    """An output that never switches: ngspice says 'failed' in every pass of the case. The arc
+    run alone, since the static run of the same cell fails on its level first."""
+    cell = project.load_cell(INV_TOML)
+    job = runner.prepare(cell, corner("tt_025C_1v80"), CASES / "elINV_1_nopulldown.spice", ONE_POINT,
+                         tmp_path, tmp_path / "x.json")
+    (group,) = logic.arc_groups(cell.inputs, "Y", cell.parsed["Y"])
     with pytest.raises(CharError, match=r"measure .*tdel.* failed in case 0"):
-        characterise(INV_TOML, CASES / "elINV_1_nopulldown.spice", ONE_POINT, tmp_path)
+        runner.arc_job(job, project.models_path(), group, runner.Log(quiet=True))
+
+
+def test_wrong_level_fails(tmp_path):
+    """The same netlist in the static run alone: with A high nothing pulls Y down."""
+    cell = project.load_cell(INV_TOML)
+    job = runner.prepare(cell, corner("tt_025C_1v80"), CASES / "elINV_1_nopulldown.spice", ONE_POINT,
+                         tmp_path, tmp_path / "x.json")
+    with pytest.raises(CharError, match=r"static: Y sits at 1\.8 V with A; its function !A wants 0 V"):
+        runner.static_job(job, project.models_path(), runner.Log(quiet=True))
 
 
 def test_error_in_log_fails_though_ngspice_exits_0(tmp_path):

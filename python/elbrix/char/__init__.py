@@ -4,7 +4,7 @@ The flow, one module a step:
     project   cells, corners and sets as the project's TOML files state them
     logic     Liberty functions: parsing, timing arcs and the side-input states that sensitise them
     grid      the (input slew x output load) index grid
-    deck      ngspice decks: the static one (leakage, pin capacitance) and the arc sweeps
+    deck      ngspice decks: the static one (leakage, output levels, pin capacitance) and the arc sweeps
     ngspice   running one deck in its own folder and reading its result lines
     figures   raw measures to Liberty figures (delay, slew, energy, capacitance, leakage)
     worst     choosing the slowest side-input state of an arc

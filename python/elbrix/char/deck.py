@@ -22,6 +22,7 @@ TARGET_STEPS = 20  # largest step = output 20-80 % time / TARGET_STEPS ...
 MIN_STEPS = 10  # ... redone when the measured transition spans fewer steps than this
 WINDOW_TRANSITIONS = 8  # window after the ramp, in estimated output transitions
 SETTLED_SHARE = 0.01  # the output ends within 1 % of vdd of its rail, or the window grows
+LEVEL_SHARE = 0.1  # a static output lies within 10 % of vdd of its function's rail
 WINDOW_GROWTH = 4
 MAX_PASSES = 4
 FAILED = 9e99  # what a measure holds until ngspice writes it; above 1e90 means it failed
@@ -90,17 +91,20 @@ class PinCase:
 def static_deck(cell: str, ports: list[str], inputs: tuple[str, ...], outputs: tuple[str, ...],
                 corner: Corner, models: Path, netlist: Path, grid: Grid,
                 leak_vectors: list[dict[str, int]], pin_cases: list[PinCase]) -> str:
-    """Leakage by input vector (op) and each input's charge over its ramp (tran), one deck."""
+    """Leakage and output levels by input vector (op) and each input's charge over its ramp
+    (tran), one deck."""
     slew_ns, load_pf = grid.slew(grid.mid), grid.load(grid.mid)
     supplies = vdd_supplies(ports)
-    lines = header("leakage by input state, input pin charge", cell, ports, inputs, outputs,
-                   corner, models, netlist, load_pf)
+    lines = header("leakage and output levels by input state, input pin charge", cell, ports,
+                   inputs, outputs, corner, models, netlist, load_pf)
     for k, vector in enumerate(leak_vectors):
         lines.append(f"* leakage {k}: {vector or 'no inputs'}")
         lines += [_hold(pin, corner.vdd * level) for pin, level in vector.items()]
         lines.append("op")
         lines += [f"let i_{s.lower()} = i(vs_{s.lower()})" for s in supplies]
-        fields = " ".join(f"i_{s.lower()}=$&i_{s.lower()}" for s in supplies)
+        lines += [f"let v_{pin.lower()} = v({pin.lower()})" for pin in outputs]
+        fields = " ".join([f"i_{s.lower()}=$&i_{s.lower()}" for s in supplies]
+                          + [f"v_{pin.lower()}=$&v_{pin.lower()}" for pin in outputs])
         lines += [f'echo "@leak k={k} {fields}"', "destroy all"]
     ramp_end = RAMP_START_S + ramp_seconds(slew_ns)
     for k, case in enumerate(pin_cases):

@@ -9,10 +9,18 @@ from __future__ import annotations
 
 from .errors import CharError
 
+# Below this the operating point's supply current is rounding, not leakage: a tie cell's devices
+# have no voltage across channel or junction and read about 1e-17 A of either sign, while the
+# least leaking state of elINV_1 draws 1.8 pA. Such a state is written as 0.
+LEAKAGE_FLOOR_A = 1e-15
+
 
 def leakage_nw(currents_a: dict[str, float], vdd: float) -> float:
     """Power drawn from the vdd supplies (VPWR, VPB) in a DC state."""
-    return sum(-current for current in currents_a.values()) * vdd * 1e9
+    drawn = sum(-current for current in currents_a.values())
+    if abs(drawn) < LEAKAGE_FLOOR_A:
+        return 0.0
+    return drawn * vdd * 1e9
 
 
 def pin_capacitance_pf(charge_c: float, input_edge: str, vdd: float, where: str) -> float:

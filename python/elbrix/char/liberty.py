@@ -178,8 +178,11 @@ def cell_text(data: dict, area_um2: float) -> list[str]:
                   f'            max_transition : {fmt(max(data["grid"]["slew_ns"]))};']
         lines += related + ["        }"]
     for pin, output in data["outputs"].items():
+        function = output["function"].strip()
+        if function not in ("0", "1"):  # a tie cell's constant goes bare, as the kit writes it
+            function = f"({function})"
         lines += [f'        pin ("{pin}") {{', '            direction : "output";',
-                  f'            function : "({output["function"]})";',
+                  f'            function : "{function}";',
                   f'            max_capacitance : {fmt(max(data["grid"]["load_pf"]))};']
         if "VPWR" in ports and "VGND" in ports:
             lines.append('            power_down_function : "(!VPWR + VGND)";')

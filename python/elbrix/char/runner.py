@@ -1,8 +1,9 @@
 """The characterisation of cells at corners: jobs on a pool, one JSON per cell and corner.
 
-Jobs: per cell and corner one static run (leakage, pin capacitance), and per timing group one
-arc run sweeping the whole grid for both output edges. A group with more than one sensitising
-side state first gets a search run (the middle point and the four corners of every state).
+Jobs: per cell and corner one static run (leakage and output levels, pin capacitance), and per
+timing group one arc run sweeping the whole grid for both output edges. A cell with no inputs has
+the static run only. A group with more than one sensitising side state first gets a search run
+(the middle point and the four corners of every state).
 Each job runs its ngspice processes one after the other in its own folder, so the pool's size
 is the number of ngspice processes at once.
 """
@@ -73,6 +74,19 @@ def _groups(cell: Cell) -> list[logic.ArcGroup]:
 
 
 # ------------------------------------------------------------------------- static run
+def check_levels(name: str, cell: Cell, corner: Corner, vector: dict[str, int], rec: dict) -> None:
+    """Each output's operating point against its function in this input state."""
+    for output in cell.outputs:
+        expected = logic.evaluate(cell.parsed[output], vector)
+        rail = corner.vdd if expected else 0.0
+        level = rec[f"v_{output.lower()}"]
+        if abs(level - rail) > decks.LEVEL_SHARE * corner.vdd:
+            state = logic.condition(tuple(vector.items())) if vector else "no inputs"
+            raise CharError(f"{name}: {output} sits at {level:.4g} V with {state}; its function "
+                            f"{cell.functions[output]} wants {rail:.4g} V, within "
+                            f"{decks.LEVEL_SHARE:.0%} of vdd")
+
+
 def static_job(job: CellJob, models: Path, log: Log) -> dict:
     cell, corner = job.cell, job.corner
     vectors = [dict(zip(cell.inputs, values))
@@ -91,10 +105,12 @@ def static_job(job: CellJob, models: Path, log: Log) -> dict:
     leak = records(run, "leak", len(vectors))
     states = []
     for vector, rec in zip(vectors, leak):
+        check_levels(name, cell, corner, vector, rec)
         currents = {s: rec[f"i_{s}"] for s in supplies}
         states.append({"vector": vector,
                        "when": logic.condition(tuple(vector.items())) if vector else None,
-                       "power_nw": figures.leakage_nw(currents, corner.vdd)})
+                       "power_nw": figures.leakage_nw(currents, corner.vdd),
+                       "levels_v": {pin: rec[f"v_{pin.lower()}"] for pin in cell.outputs}})
     pins: dict[str, dict] = {}
     for case, rec in zip(pin_cases, records(run, "pin", len(pin_cases))):
         where = f"{name} pin {case.pin} {case.edge}"

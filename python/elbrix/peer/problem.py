@@ -1,0 +1,263 @@
+from __future__ import annotations
+
+import hashlib
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+FORMAT = "elbrix-grid-problem/1"
+KINDS = ("used", "on", "flag")
+ROWS = ("n", "p")
+
+
+class PeerError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Literal:
+    kind: str  # used, on or flag
+    index: int
+    sign: int  # 1 for the atom, 0 for its negation
+
+
+@dataclass(frozen=True)
+class Node:
+    name: str
+    layer: str
+    min_sites: int
+    net: int  # 0 when free
+
+
+@dataclass(frozen=True)
+class Edge:
+    name: str
+    a: int
+    b: int
+    min_sites: int
+
+
+@dataclass(frozen=True)
+class Flag:
+    name: str
+    min_sites: int
+
+
+@dataclass(frozen=True)
+class Place:
+    gate_column: int
+    min_sites: int
+    gate_node: int
+    left_node: int
+    right_node: int
+    requires: tuple[tuple[Literal, ...], ...]
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    row: str
+    gate: int
+    source: int
+    drain: int
+    places: tuple[Place, ...]
+
+
+@dataclass(frozen=True)
+class Access:
+    net: int
+    node: int
+    met1: int
+    clear: tuple[int, ...]
+
+
+@dataclass(frozen=True)
+class Problem:
+    path: Path
+    digest: str  # sha256 of the file
+    cell: str
+    max_sites: int
+    nets: tuple[str, ...]
+    inputs: tuple[int, ...]
+    nodes: tuple[Node, ...]
+    edges: tuple[Edge, ...]
+    flags: tuple[Flag, ...]
+    touch: tuple[tuple[int, int], ...]
+    clauses: tuple[tuple[Literal, ...], ...]
+    devices: tuple[Device, ...]
+    forbidden: dict[str, frozenset[int]]  # row to forbidden gate distances
+    access: tuple[Access, ...]
+    pins: tuple[tuple[int, tuple[int, ...]], ...]  # net, nodes of which one must carry it
+
+
+class _Reader:
+    def __init__(self, path: Path):
+        self.path = path
+
+    def fail(self, where: str, text: str):
+        raise PeerError(f"{self.path}: {where}: {text}")
+
+    def field(self, record, key: str, where: str):
+        if not isinstance(record, dict):
+            self.fail(where, "is not an object")
+        if key not in record:
+            self.fail(f"{where}.{key}" if where else key, "missing")
+        return record[key]
+
+    def array(self, value, where: str) -> list:
+        if not isinstance(value, list):
+            self.fail(where, "is not a list")
+        return value
+
+    def string(self, value, where: str) -> str:
+        if not isinstance(value, str):
+            self.fail(where, "is not a string")
+        return value
+
+    def integer(self, value, where: str, low: int | None = None, high: int | None = None) -> int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            self.fail(where, f"{value!r} is not an integer")
+        if (low is not None and value < low) or (high is not None and value > high):
+            span = f"{low}..{high}" if high is not None else f"{low} or more"
+            self.fail(where, f"{value} is out of range {span}")
+        return value
+
+    def number(self, value, where: str) -> float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            self.fail(where, f"{value!r} is not a number")
+        return float(value)
+
+    def literal(self, value, where: str, sizes: dict[str, int]) -> Literal:
+        if not isinstance(value, list) or len(value) != 3:
+            self.fail(where, f"{value!r} is not a literal [kind, index, sign]")
+        kind, index, sign = value
+        if kind not in KINDS:
+            self.fail(where, f"kind {kind!r} is not one of {', '.join(KINDS)}")
+        index = self.integer(index, f"{where}[1]", 0, sizes[kind] - 1)
+        sign = self.integer(sign, f"{where}[2]", 0, 1)
+        return Literal(kind, index, sign)
+
+    def clause(self, value, where: str, sizes: dict[str, int]) -> tuple[Literal, ...]:
+        items = self.array(value, where)
+        return tuple(self.literal(item, f"{where}[{i}]", sizes) for i, item in enumerate(items))
+
+
+def load(path: str | Path) -> Problem:
+    path = Path(path)
+    r = _Reader(path)
+    try:
+        raw = path.read_bytes()
+    except OSError as error:
+        raise PeerError(f"{path}: cannot be read ({error.strerror or error})") from None
+    try:
+        top = json.loads(raw)
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise PeerError(f"{path}: not JSON ({error})") from None
+    if not isinstance(top, dict):
+        r.fail("top level", "is not an object")
+
+    # HEADER
+    form = r.field(top, "format", "")
+    if form != FORMAT:
+        r.fail("format", f"{form!r} is not {FORMAT!r}")
+    r.string(r.field(top, "generated_by", ""), "generated_by")
+    cell = r.string(r.field(top, "cell", ""), "cell")
+    max_sites = r.integer(r.field(top, "max_sites", ""), "max_sites", 1)
+    nets = tuple(r.string(name, f"nets[{i}]") for i, name in enumerate(r.array(r.field(top, "nets", ""), "nets")))
+    count = len(nets)
+    inputs = tuple(r.integer(net, f"inputs[{i}]", 1, count)
+                   for i, net in enumerate(r.array(r.field(top, "inputs", ""), "inputs")))
+    if len(set(inputs)) != len(inputs):
+        r.fail("inputs", "names a net twice")
+
+    # NODES, EDGES, FLAGS
+    nodes = []
+    for i, item in enumerate(r.array(r.field(top, "nodes", ""), "nodes")):
+        at = f"nodes[{i}]"
+        r.number(r.field(item, "x", at), f"{at}.x")
+        r.number(r.field(item, "y", at), f"{at}.y")
+        nodes.append(Node(r.string(r.field(item, "name", at), f"{at}.name"),
+                          r.string(r.field(item, "layer", at), f"{at}.layer"),
+                          r.integer(r.field(item, "min_sites", at), f"{at}.min_sites", 1),
+                          r.integer(r.field(item, "net", at), f"{at}.net", 0, count)))
+    last_node = len(nodes) - 1
+
+    edges = []
+    for i, item in enumerate(r.array(r.field(top, "edges", ""), "edges")):
+        at = f"edges[{i}]"
+        edges.append(Edge(r.string(r.field(item, "name", at), f"{at}.name"),
+                          r.integer(r.field(item, "a", at), f"{at}.a", 0, last_node),
+                          r.integer(r.field(item, "b", at), f"{at}.b", 0, last_node),
+                          r.integer(r.field(item, "min_sites", at), f"{at}.min_sites", 1)))
+
+    flags = []
+    for i, item in enumerate(r.array(r.field(top, "flags", ""), "flags")):
+        at = f"flags[{i}]"
+        flags.append(Flag(r.string(r.field(item, "name", at), f"{at}.name"),
+                          r.integer(r.field(item, "min_sites", at), f"{at}.min_sites", 1)))
+    sizes = {"used": len(nodes), "on": len(edges), "flag": len(flags)}
+
+    # TOUCHING PAIRS AND CLAUSES
+    touch = []
+    for i, pair in enumerate(r.array(r.field(top, "touch", ""), "touch")):
+        if not isinstance(pair, list) or len(pair) != 2:
+            r.fail(f"touch[{i}]", f"{pair!r} is not a pair [a, b]")
+        touch.append(tuple(r.integer(node, f"touch[{i}][{k}]", 0, last_node) for k, node in enumerate(pair)))
+    clauses = tuple(r.clause(item, f"clauses[{i}]", sizes)
+                    for i, item in enumerate(r.array(r.field(top, "clauses", ""), "clauses")))
+
+    # DEVICES AND ROWS
+    devices = []
+    for i, item in enumerate(r.array(r.field(top, "devices", ""), "devices")):
+        at = f"devices[{i}]"
+        row = r.field(item, "row", at)
+        if row not in ROWS:
+            r.fail(f"{at}.row", f"{row!r} is not n or p")
+        places = []
+        for k, place in enumerate(r.array(r.field(item, "places", at), f"{at}.places")):
+            pat = f"{at}.places[{k}]"
+            requires = r.array(r.field(place, "requires", pat), f"{pat}.requires")
+            places.append(Place(
+                r.integer(r.field(place, "gate_column", pat), f"{pat}.gate_column", 0),
+                r.integer(r.field(place, "min_sites", pat), f"{pat}.min_sites", 1),
+                *(r.integer(r.field(place, key, pat), f"{pat}.{key}", 0, last_node)
+                  for key in ("gate_node", "left_node", "right_node")),
+                tuple(r.clause(clause, f"{pat}.requires[{j}]", sizes) for j, clause in enumerate(requires))))
+        if not places:
+            r.fail(f"{at}.places", "is empty")
+        devices.append(Device(r.string(r.field(item, "name", at), f"{at}.name"), row,
+                              *(r.integer(r.field(item, key, at), f"{at}.{key}", 1, count)
+                                for key in ("gate", "source", "drain")),
+                              tuple(places)))
+
+    rows = r.field(top, "rows", "")
+    forbidden = {}
+    for row in ROWS:
+        distances = r.field(r.field(rows, row, "rows"), "forbidden_gate_distances", f"rows.{row}")
+        forbidden[row] = frozenset(r.integer(d, f"rows.{row}.forbidden_gate_distances[{i}]", 0)
+                                   for i, d in enumerate(r.array(distances, f"rows.{row}.forbidden_gate_distances")))
+
+    # ACCESS POINTS
+    access = []
+    for i, item in enumerate(r.array(r.field(top, "access", ""), "access")):
+        at = f"access[{i}]"
+        r.number(r.field(item, "x", at), f"{at}.x")
+        r.number(r.field(item, "y", at), f"{at}.y")
+        clear = r.array(r.field(item, "clear", at), f"{at}.clear")
+        access.append(Access(r.integer(r.field(item, "net", at), f"{at}.net", 1, count),
+                             r.integer(r.field(item, "node", at), f"{at}.node", 0, last_node),
+                             r.integer(r.field(item, "met1", at), f"{at}.met1", 0, last_node),
+                             tuple(r.integer(e, f"{at}.clear[{k}]", 0, len(edges) - 1)
+                                   for k, e in enumerate(clear))))
+
+    # PINS
+    pins = []
+    for i, item in enumerate(r.array(r.field(top, "pins", ""), "pins")):
+        at = f"pins[{i}]"
+        nodes_of = r.array(r.field(item, "nodes", at), f"{at}.nodes")
+        pins.append((r.integer(r.field(item, "net", at), f"{at}.net", 1, count),
+                     tuple(r.integer(v, f"{at}.nodes[{k}]", 0, last_node) for k, v in enumerate(nodes_of))))
+
+    return Problem(path, hashlib.sha256(raw).hexdigest(), cell, max_sites, nets, inputs, tuple(nodes),
+                   tuple(edges), tuple(flags), tuple(touch), clauses, tuple(devices), forbidden, tuple(access),
+                   tuple(pins))

@@ -1,0 +1,59 @@
+"""The small problems of tests/cases/gen/problems, solved by elgen (z3) and by the peer (CP-SAT).
+
+The optima are worked out from the template in tests/cases/gen/problems/README.md.
+"""
+
+import json
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+ELGEN = ROOT / "build" / "elgen" / "elgen"
+RULES = ROOT / "tech" / "elsite.toml"
+CASES = ROOT / "tests" / "cases" / "gen" / "problems"
+
+HAND = {
+    "tstNSHARE_1": (4, 0, 0),
+    "tstNSEP_1": (5, 0, 0),
+    "tstNTIE_1": (3, 12, 12),
+}
+
+
+def peer(*args):
+    return subprocess.run([sys.executable, "-m", "elbrix.peer", *map(str, args)], capture_output=True, text=True,
+                          cwd=ROOT, env={"PYTHONPATH": str(ROOT / "python"), "PATH": "/usr/bin:/bin"})
+
+
+def elgen(cell_dir, out):
+    assert ELGEN.is_file(), f"{ELGEN} is not built"
+    return subprocess.run([ELGEN, "--rules", RULES, "--cell", cell_dir, "--out", out], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("cell", sorted(HAND))
+def test_both_reach_the_hand_optimum(cell, tmp_path):
+    run = elgen(CASES / cell, tmp_path)
+    assert run.returncode == 0, run.stderr
+    report = json.loads((tmp_path / "report" / f"{cell}.json").read_text())
+    assert tuple(level["value"] for level in report["levels"]) == HAND[cell]
+    agreed = peer("compare", "--problem", tmp_path / "problem" / f"{cell}.json",
+                  "--report", tmp_path / "report" / f"{cell}.json")
+    assert agreed.returncode == 0, agreed.stdout + agreed.stderr
+    assert f"peer: {cell} agrees" in agreed.stdout
+
+
+def test_both_find_infeasible(tmp_path):
+    cell = tmp_path / "cells" / "tstNSEP_1"
+    cell.mkdir(parents=True)
+    shutil.copy(CASES / "tstNSEP_1" / "tstNSEP_1.cdl", cell)
+    shutil.copy(CASES / "tstNSEP_1" / "narrow.toml", cell / "tstNSEP_1.toml")
+    run = elgen(cell, tmp_path / "out")
+    assert run.returncode == 1
+    assert "tstNSEP_1: the grid problem is infeasible at up to 4 sites" in run.stderr
+    assert not (tmp_path / "out" / "mag").exists()
+    solved = peer("solve", tmp_path / "out" / "problem" / "tstNSEP_1.json")
+    assert solved.returncode == 3, solved.stdout
+    assert "infeasible" in solved.stdout

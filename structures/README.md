@@ -1,7 +1,8 @@
 # Structures
 
 - `central/`: the central block (`central.v`, placed and routed by `flow/block.sh`). Today two chains
-  of six elINV_1 between elTAPVPWRVGND_1 taps; it grows with every central cell.
+  of six elINV_1, and an elCONB_1 whose HI and LO each drive an elINV_1 to a port, between
+  elTAPVPWRVGND_1 taps; it grows with every central cell.
 - `shuttle/` (not built yet): ring oscillators, delay chains on the thesis wire load, the addressable
   array with its parity tree, output drivers.
 

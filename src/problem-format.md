@@ -1,0 +1,73 @@
+# The grid problem (build/problem/CELL.json)
+
+elgen turns a cell's netlist and the rule table into a ground grid problem, solves it with z3 and
+writes it out as JSON. The CP-SAT peer (`python/elbrix/peer/`) reads the same file and builds its
+own model. The geometry is already resolved in the file: every spacing, enclosure and edge-margin
+rule appears as a node's least width, a touching pair or a clause, so a solver needs no layout
+knowledge. This note gives the meaning of each field. Both encodings must follow it exactly.
+
+## Variables
+
+| variable | domain | meaning |
+|---|---|---|
+| `w` | 1 .. `max_sites` | cell width in sites |
+| `net(v)` for each node | 0 .. K | the net a node carries; 0 is none. A node with `"net": n > 0` is fixed to n |
+| `on(e)` for each edge | bool | the edge is drawn |
+| `flag(f)` for each flag | bool | an optional shape (a contact extension) is drawn |
+| `place(d)` for each device | one of its `places` | the device's gate column |
+| `flip(d)` for each device | bool | source on the right instead of the left |
+
+`used(v)` stands for `net(v) != 0`. Nets are numbered from 1 in the order of `nets`.
+
+## Constraints
+
+1. **Width.** For every node, edge, flag and place with `min_sites = s`: if the node is used, the
+   edge on, the flag set or the place chosen, then `w >= s`.
+2. **Edges.** `on(e)` implies `used(a)`, `used(b)` and `net(a) = net(b)` for its ends `a`, `b`.
+3. **Touching pairs** (`touch`). If both nodes of a pair are used, they carry the same net.
+4. **Clauses.** Each clause is a list of literals of which at least one holds. A literal is
+   `[kind, index, sign]`, kind `"used"`, `"on"` or `"flag"`, sign 1 for the atom and 0 for its
+   negation.
+5. **Devices.** Each device takes exactly one of its places. For the chosen place,
+   `net(gate_node) = gate`; `net(left_node) = source` and `net(right_node) = drain` when `flip` is
+   false, the other way round when it is true; and every clause of the place's `requires` holds.
+6. **Rows.** For two devices of one row (`"n"` or `"p"`) whose chosen places have gate columns
+   `g1` and `g2`, `|g1 - g2|` is not in that row's `forbidden_gate_distances`.
+7. **Pins.** For each entry of `pins`, at least one of its nodes carries its net.
+8. **Connectivity.** An arc is a pair of nodes that is an edge that is on, or a touching pair whose
+   nodes are both used. For every net, all used nodes of that net are connected by arcs.
+   (By 2 and 3 an arc always joins two nodes of one net.)
+
+## Objective
+
+For each entry of `access`, the point is an access point of its net `p` when
+`net(node) = p`, `net(met1)` is 0 or `p`, and no edge of `clear` is on. `count(p)` is the number of
+access points of input net `p`. The levels are solved in order, each holding the ones before at
+their optimum:
+
+1. `width_sites`: minimise `w`;
+2. `least_access`: maximise the least `count(p)` over the nets of `inputs` (0 when there is none);
+3. `sum_access`: maximise the sum of `count(p)` over `inputs`.
+
+Equal values are compared between the two solvers, never layouts: equal-valued solutions differ.
+
+## Fields
+
+| field | type | content |
+|---|---|---|
+| `format` | string | `elbrix-grid-problem/1` |
+| `generated_by`, `cell`, `max_sites` | | the writer, the cell, the widest width tried |
+| `nets` | list of strings | net names, ids 1 .. K |
+| `inputs` | list of net ids | input pins whose access is counted |
+| `nodes` | list of `{name, layer, x, y, min_sites, net}` | `x`, `y` in um are informative; `net` 0 or fixed id |
+| `edges` | list of `{name, a, b, min_sites}` | node indices from 0 |
+| `flags` | list of `{name, min_sites}` | |
+| `touch` | list of `[a, b]` | |
+| `clauses` | list of literal lists | |
+| `devices` | list of `{name, row, gate, source, drain, places}` | nets by id; `places`: list of `{gate_column, min_sites, gate_node, left_node, right_node, requires}` |
+| `rows` | `{n: {forbidden_gate_distances}, p: {...}}` | |
+| `access` | list of `{net, x, y, node, met1, clear}` | `clear` is a list of edge indices |
+| `pins` | list of `{net, nodes}` | a signal port's net and the li1 nodes that can hold its pin |
+
+A file that lacks a field, holds an index out of range or a literal of another form is refused by
+both readers.

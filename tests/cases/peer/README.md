@@ -1,0 +1,83 @@
+# Grid problems for the CP-SAT peer
+
+These problems are written by hand in the format of `src/problem-format.md` and are small enough
+to solve on paper. Each one exercises a few constraints, and its optimum is derived below. The
+tests in `tests/peer` expect exactly these values. The `x` and `y` fields are informative only.
+
+| problem | width_sites | least_access | sum_access | exercised |
+|---|---|---|---|---|
+| `hand` | 2 | 1 | 2 | touch pair, edge, clause, two places, flip, level order |
+| `split` | 2 | 1 | 1 | connectivity through an edge |
+| `touch` | 1 | 2 | 2 | connectivity through touching pairs |
+| `rows` | 3 | 0 | 0 | forbidden gate distances, rows kept apart, no inputs |
+| `access` | 1 | 1 | 3 | `met1` condition and `clear` |
+| `infeasible` | none | | | solve exits 3 |
+| `garbled` | | | | truncated JSON, refused |
+
+## hand
+
+Nets are A (1), B (2), Y (3) and VGND (4), and the inputs are A and B. The single device MN has
+gate A, source VGND and drain Y.
+
+- Place 0 requires flag `c0_extension`, whose `min_sites` is 3. Place 1 has `min_sites` 2. Both
+  places need at least 2 sites, so w = 1 is impossible.
+- In place 1 without flip, `diff_c1_left` would carry VGND while it touches `li_y`, which is fixed
+  to Y. The touching pair forbids that, so the flip must be set. Then `diff_c1_left` carries Y and
+  is joined to `li_y` by the pair, and `diff_c1_right` carries VGND and reaches `rail_vgnd` through
+  edge `c1_right_rail`. Every used node has `min_sites` of at most 2, so w = 2.
+- At w = 2, `li_a` (3 sites) is unused, so A has one access point (on `poly_c1`).
+- The clause says that `b_strap` being on needs flag `b_extension` (3 sites), so the strap is off at
+  w = 2. `li_b2` then cannot carry B, because it would be cut off from `li_b`. B keeps only the
+  point on `li_b`, whose `clear` edge is off.
+- `met1_a` has no arc and every net already has a used node, so it stays unused and passes every
+  `met1` condition.
+
+This gives least = min(1, 1) = 1 and sum = 2. At w = 3 the counts would rise to 2 and 2, which
+shows that width is settled first.
+
+## split
+
+Both nodes of A are fixed, and the only arc between them is edge `a_strap` of 2 sites. Without
+constraint 7 the width would be 1. With it the strap must be on, so w = 2. The point on
+`li_a_right` lists the strap in `clear` and is lost, which leaves 1 point.
+
+## touch
+
+`li_a` is fixed to A. `li_joined` touches it and `li_chained` touches `li_joined`, so both can
+carry A and hold an access point. `li_isolated` has no arc and cannot carry A. Every node has
+1 site, so w = 1 with 2 points.
+
+## rows
+
+MN1 and MN2 are in the n row and each can go to gate column 0, 1 or 2 with `min_sites` 1, 2 or 3.
+The n row forbids distances 0 and 1, so the two gates take columns 0 and 2, and w = 3. MP1 is
+alone in the p row and takes column 0. If the n row's distances were applied across rows, MP1
+would find no column and the problem would be infeasible. Every device has its own nodes and nets,
+so connectivity plays no part. There are no inputs, so both access levels are 0.
+
+## access
+
+A is fixed on `li_a` and `li_a2`, which only edge `a_strap` joins, so the strap is on. B is fixed on
+`li_b` and `met1_b`, joined by a touching pair.
+
+| point | net | node | met1 | clear | counted | reason |
+|---|---|---|---|---|---|---|
+| 0 | A | `li_a` | `met1_b` | | no | met1 carries B |
+| 1 | A | `li_a` | `met1_spare` | `a_strap` | no | the strap is on |
+| 2 | B | `li_b` | `met1_b` | | yes | met1 carries the point's own net |
+| 3 | A | `li_a2` | `met1_spare2` | | yes | met1 is unused |
+| 4 | B | `li_b` | `met1_spare` | | yes | met1 is unused |
+
+A has 1 point and B has 2, so least = 1 and sum = 3.
+
+## infeasible
+
+A is fixed on two nodes, which only an edge of 3 sites can join, while `max_sites` is 2. The edge
+cannot be on and the net cannot be connected, so the problem is infeasible.
+
+## Reports
+
+`report/hand.json` is an elgen report that agrees with the peer. The other reports change one
+thing each: `hand_z3_higher` raises sum_access to 3, `hand_z3_lower` lowers least_access to 0,
+`hand_unproven` leaves sum_access unproven and `hand_names` renames least_access. The
+compare tests expect each of them to fail.
