@@ -404,7 +404,8 @@ void Builder::devices() {
             p.requires.push_back({F(ext[{row, mr}]), F(tall[{row, mr}])});
             pd.places.push_back(p);
         }
-        if (pd.places.empty()) throw InputError(C.file, 0, d.name + " has no place within max_sites");
+        if (pd.places.empty())
+            throw InputError(C.file, 0, d.name + " has no place: the grid problem is infeasible at up to " + std::to_string(S) + " sites");
         P.devices.push_back(pd);
     }
 

@@ -8,7 +8,7 @@ PMOS Trimmer beside it, and a non-skewed restorer behind. Its cells sit on a den
 `elgen` (C++17, z3 and Boost.Polygon), which solves each cell's layout for on-track pin access.
 The cells are characterised with the project's own ngspice runs and routed in real OpenROAD blocks.
 
-Built today: elINV_1 and elTAPVPWRVGND_1, with every view, and a small routed block. What is not
+Built today: elINV_1, elTAPVPWRVGND_1 and elCONB_1, with every view, and a small routed block. What is not
 built or not met yet is in `signoff/pending`, the one list of it.
 
 ## Commands
@@ -34,7 +34,8 @@ means that everything that failed is on `signoff/pending`; no release is cut whi
 |---|---|
 | `tech/elsite.toml` | the rule table: every number of the template beside the kit rule that fixes it, and the layer maps |
 | `cells/CELL/` | the schematic `CELL.cdl`, written as a netlist and never derived from layout (the LVS truth), and `CELL.toml` (function, input pins, solver effort) |
-| `src/` | `elgen`, the generator: readers, the z3 grid problem, the Magic/GDS/LEF/SPICE writers |
+| `src/` | `elgen`, the generator: readers, the grid problem (`src/problem-format.md`), its z3 solve, the Magic/GDS/LEF/SPICE writers |
+| `python/elbrix/peer/` | the CP-SAT peer: its own model of each cell's grid problem, which must reach elgen's optimum |
 | `python/elbrix/char/` | the characteriser: ngspice runs, Liberty per set and corner, Verilog |
 | `flow/`, `structures/` | the OpenROAD block flow and the blocks' netlists |
 | `benches/` | ngspice benches and what each must measure |
@@ -47,6 +48,6 @@ means that everything that failed is on `signoff/pending`; no release is cut whi
 ## Packages
 
 The venv (`requirements.txt`) holds z3-solver (elgen compiles against the wheel's `z3++.h` and links
-its `libz3`; the machine's Debian z3 headers are not used), pytest and klayout. OR-Tools and gdstk,
-which the plan names, come with the parts that import them (the CP-SAT peer). toml++ comes from
-Debian (`libtomlplusplus-dev`).
+its `libz3`; the machine's Debian z3 headers are not used), ortools (the CP-SAT peer), pytest and
+klayout. gdstk, which the plan names, is not imported yet. toml++ comes from Debian
+(`libtomlplusplus-dev`).

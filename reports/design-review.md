@@ -14,9 +14,9 @@ it and an empty HOME, on 2026-12-19 (this machine: 8 cores, pinned to 2; `make c
 | DR5 | a build that writes into views/ compares each view with itself | the build writes under `build/` only; `make views` copies; `[[rebuilt]]` in `signoff/cells-full.toml` compares `views/{mag,lef,lib,verilog}` with `build/` | shown: signoff rebuilt, 9 of 9 items, in every CI run |
 | DR6 | OpenROAD's pin access skips pins with no net | the access cross-check | open: build order 3 |
 | DR7 | capping counts at 3 hides the scorer fault | the scorer fault on a tests/cases cell | open: build order 3 |
-| DR8 | the dropped-spacing fault may never fail drc | signoff faults, drop_spacing caught by drc | open: build order 2 |
+| DR8 | the dropped-spacing fault may never fail drc | `tests/faults/drop_spacing.patch` drops poly.2 between poly lines one column apart from the z3 encoding; its `[[fault]]` in `signoff/cells-central.toml` rebuilds elgen and writes only elCONB_1 into `views/mag` of the copy (`tests/faults/build_one_cell.sh`); ctest `gen_drop_spacing` shows elCONB_1 narrowing from 4 sites to 3 without the rule | shown: `signoff run signoff/elbrix.toml -D set=central` on 2026-12-19 (8 cores), faults 1 of 1, drop_spacing caught by drc |
 | DR9 | characterisation at a naive script's rate takes hours | `python -m elbrix.char run`: one ngspice process per cell, arc and corner, grid swept inside the deck, adaptive step; runs and seconds per run in the CI log | shown: the 2-core run made 6 ngspice runs, 5.0 s per run (about 4.4 s of it loading the models), 15.3 s wall on 2 workers, for 2 cells at 2 corners |
-| DR10 | a four-level optimum proved three times is out of reach for large cells | elgen's objective has three levels (width, least access, sum), routing as feasibility; per-cell rlimit counts and times in `build/report/CELL.json` | shown for the first model: elINV_1 246,892 + 299,431 (re-proof) of 5,000,000, 0.13 s; elTAPVPWRVGND_1 843 + 1,187, 0.02 s; the general model is build order 2 |
+| DR10 | a four-level optimum proved three times is out of reach for large cells | elgen's objective has three levels (width, least access, sum), routing as feasibility, solved level by level and re-proved; the CP-SAT peer proves the same levels; per-cell counts and times in `reports/generator.md` | shown for the general model in `make peer` on 8 cores, 2026-12-19: elINV_1 24,029,901 rlimit (solve and re-proof), 5.9 s, CP-SAT 10.9 s; elCONB_1 25,886,280, 5.8 s, CP-SAT 17.9 s; elTAPVPWRVGND_1 4,058, 0.02 s. elMUX2B_1 and the XOR cells are not solved yet |
 | DR11 | build steps too big for one issue | each issue's closing note gives its flow-run times | ongoing |
 | DR12 | the CI budget scaled from 8 cores | stage times in the CI log; `.ci/run` under `taskset -c 0,1` | shown: the 2-core run, stage times (s): installs 8, elgen build 17, unit tests 53, extraction 1, characterisation 16, central block 2, own checks 0, signoff central 12, signoff full 11; about 4 core-minutes of the budget of 100 |
 | DR13 | own checks do not read signoff/pending | the access check's tests | open: build order 3 |

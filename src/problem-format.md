@@ -71,3 +71,19 @@ Equal values are compared between the two solvers, never layouts: equal-valued s
 
 A file that lacks a field, holds an index out of range or a literal of another form is refused by
 both readers.
+
+## How the two solvers work
+
+elgen encodes each node's net one-hot, states connectivity with ranks and parent arcs (every used
+node but one root per net names a parent of its net, joined by an active arc, with a smaller rank) and
+solves the levels one after another on z3's finite-domain solver: widths 1, 2, ... as assumptions,
+then a rising bound on the least count, then on the sum. The last satisfiable bound of each level is
+its optimum and the unsatisfiable one after it is the proof. The optimum is then re-proved in a fresh
+solver that asserts a better value. Effort is bounded by the rlimit count of the cell's TOML, with
+fixed seeds. z3's `optimize` was tried first, in runs of `elgen --cell` on this project's machine
+(8 cores) on 2026-12-19, with an earlier form of the grid (contacts at the rail side of each row). With
+integer flows it spent an rlimit of 400,000,000 on elINV_1 (3 minutes) without an answer. With the
+Boolean encoding it took 91 s on elCONB_1, which the levels one by one solved in 1 s.
+
+The peer encodes connectivity as a single-commodity flow from one root a net and solves each level
+with CP-SAT (one worker, seed 0, deterministic time bounded).
