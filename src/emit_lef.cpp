@@ -68,8 +68,6 @@ std::string emit_lef(const Rules& R, const CellSpec& C, const Netlist& N, const 
         if (is_in(p) || is_out(p)) {
             o << "    DIRECTION " << (is_in(p) ? "INPUT" : "OUTPUT") << " ;\n    USE SIGNAL ;\n    PORT\n";
             rects(o, "li1", rects_of(to_set(pin_li1(p))), "      ");
-            auto m = L.net_met1.find(p);
-            if (m != L.net_met1.end()) rects(o, "met1", rects_of(to_set(m->second)), "      ");
         } else if (p == "VPWR" || p == "VGND") {
             o << "    DIRECTION INOUT ;\n    USE " << (p == "VPWR" ? "POWER" : "GROUND") << " ;\n    SHAPE ABUTMENT ;\n    PORT\n";
             Coord y = p == "VPWR" ? L.height : 0;
@@ -86,15 +84,14 @@ std::string emit_lef(const Rules& R, const CellSpec& C, const Netlist& N, const 
         }
         o << "    END\n  END " << p << "\n";
     }
-    // OBS: li1 of the rail nets and of inner nets, met1 of inner nets.
+    // OBS: li1 of the rail nets and of inner nets; all met1 but the rails (a pin is li1 only).
     auto signal_port = [&](const std::string& n) {
         return n != "VGND" && n != "VPWR" && std::find(N.ports.begin(), N.ports.end(), n) != N.ports.end();
     };
     std::vector<Rect> obs, obs_m1;
     for (auto& [net, rs] : L.net_li1)
         if (!signal_port(net)) obs.insert(obs.end(), rs.begin(), rs.end());
-    for (auto& [net, rs] : L.net_met1)
-        if (!signal_port(net)) obs_m1.insert(obs_m1.end(), rs.begin(), rs.end());
+    for (auto& [net, rs] : L.net_met1) obs_m1.insert(obs_m1.end(), rs.begin(), rs.end());
     o << "  OBS\n";
     rects(o, "li1", rects_of(to_set(obs)), "    ");
     if (!obs_m1.empty()) rects(o, "met1", rects_of(to_set(obs_m1)), "    ");

@@ -1,6 +1,7 @@
 #include "model.hpp"
 
 #include <chrono>
+#include <map>
 #include <memory>
 #include <z3++.h>
 
@@ -138,30 +139,25 @@ void Encoding::build() {
                 }
         }
 
-    for (auto& [net, nodes] : P.pins) {
-        z3::expr_vector some(c);
-        for (int v : nodes) some.push_back(is(v, net));
-        hard.push_back(z3::mk_or(some));
-    }
-
     connectivity();
 
-    // OBJECTIVE: access points per input pin
-    for (int p : P.inputs) {
-        z3::expr_vector pts(c);
-        for (size_t i = 0; i < P.access.size(); ++i) {
-            const Access& a = P.access[i];
-            if (a.net != p) continue;
-            z3::expr ok = is(a.node, p) && (!used(a.met1) || is(a.met1, p));
-            for (int e : a.clear) ok = ok && !on[e];
-            z3::expr name = c.bool_const(("access_" + std::to_string(i)).c_str());
-            hard.push_back(name == ok);
+    // ACCESS POINTS: every signal port needs one; the input pins' are counted.
+    std::map<int, z3::expr_vector> of_net;
+    for (int p : P.pins) of_net.emplace(p, z3::expr_vector(c));
+    for (size_t i = 0; i < P.access.size(); ++i) {
+        const Access& a = P.access[i];
+        z3::expr ok = is(a.node, a.net) && !used(a.met1);
+        for (int e : a.clear) ok = ok && !on[e];
+        z3::expr name = c.bool_const(("access_" + std::to_string(i)).c_str());
+        hard.push_back(name == ok);
+        of_net.at(a.net).push_back(name);
+        if (std::find(P.inputs.begin(), P.inputs.end(), a.net) != P.inputs.end()) {
             points.emplace_back(name, static_cast<int>(i));
-            pts.push_back(name);
             all_points.push_back(name);
         }
-        per_pin.push_back(pts);
     }
+    for (auto& [net, pts] : of_net) hard.push_back(z3::mk_or(pts));
+    for (int p : P.inputs) per_pin.push_back(of_net.at(p));
 }
 
 // Every used node but one of each net names a parent: a node of its net, joined by an arc (an
@@ -208,16 +204,25 @@ Solution solve(const Problem& P, const CellSpec& C) {
 
     // Lexicographic, level by level on one finite-domain solver: each level's optimum is the last
     // satisfiable bound, and the unsatisfiable bound after it is its proof.
-    z3::params prm(c);
-    prm.set("rlimit", static_cast<unsigned>(C.rlimit));
+    // z3 applies rlimit to each check and counts resources across the context: every check gets what
+    // is left of the cell's count.
+    unsigned long spent = 0;
+    auto budget = [&](z3::solver& s, const char* what) {
+        if (spent >= C.rlimit)
+            throw SolveError(C.name + ": the rlimit count " + std::to_string(C.rlimit) + " is spent before " + what + "; nothing written");
+        z3::params p(c);
+        p.set("rlimit", static_cast<unsigned>(C.rlimit - spent));
+        s.set(p);
+    };
     z3::solver sol(c, "QF_FD");
-    sol.set(prm);
     for (unsigned j = 0; j < E.hard.size(); ++j) sol.add(E.hard[j]);
     std::unique_ptr<z3::model> best;
     auto check = [&](const z3::expr& bound) {
         z3::expr_vector a(c);
         a.push_back(bound);
+        budget(sol, "a bound");
         z3::check_result r = sol.check(a);
+        spent = rlimit_count(sol.statistics());
         if (r == z3::unknown)
             throw SolveError(C.name + ": z3 ended unknown (" + sol.reason_unknown() + ") after rlimit count " +
                              std::to_string(rlimit_count(sol.statistics())) + " of " + std::to_string(C.rlimit) + "; nothing written");
@@ -265,7 +270,6 @@ Solution solve(const Problem& P, const CellSpec& C) {
 
     // Re-proof in a fresh solver: nothing better than the optimum exists.
     z3::solver again(c, "QF_FD");
-    again.set(prm);
     for (unsigned j = 0; j < E.hard.size(); ++j) again.add(E.hard[j]);
     z3::expr narrower = best_w > 1 ? !E.ge(best_w) : c.bool_val(false);
     z3::expr same_w = E.ge(best_w) && !E.ge(best_w + 1);
@@ -274,8 +278,10 @@ Solution solve(const Problem& P, const CellSpec& C) {
         better = better || (same_w && (E.least_at_least(best_least + 1) ||
                                        (E.least_at_least(best_least) && z3::atleast(E.all_points, best_sum + 1))));
     again.add(better);
+    budget(again, "the re-proof");
     z3::check_result r2 = again.check();
-    S.rlimit_reproof = rlimit_count(again.statistics());
+    // z3 counts resources a context, so the re-proof's own count is what it adds to the solve's.
+    S.rlimit_reproof = rlimit_count(again.statistics()) - S.rlimit_used;
     if (r2 == z3::unknown) throw SolveError(C.name + ": the re-proof ended unknown; nothing written");
     if (r2 == z3::sat) throw SolveError(C.name + ": the re-proof found a better solution than z3's optimum; nothing written");
     S.reproof = "unsat";

@@ -119,7 +119,8 @@ void Builder::geometry() {
         p_licon1 > R.tmpl("pdiff_top") - R.rule("licon_enc_diff_end") || p_licon0 < R.tmpl("pdiff_top") - R.min_w + R.rule("licon_enc_diff_end"))
         unsupported("a licon on the outer access row must fit the narrowest device");
     if (2 * hn != lic) unsupported("a li1 node must cover a licon exactly");
-    // A contact meets li.5 along x (a wide cover) or along y (a tall one, which a rail tie extends).
+    // A contact meets li.5 along x (a wide cover) or along y (a tall one); a rail tie is a strip from
+    // the rail to the contact's node.
     if (n_licon0 - end - rail_li < lis || height - rail_li - (p_licon1 + end) < lis)
         unsupported("a tall contact cover must keep li.3 to the rail");
     if (4 * half - hn - he < lis) unsupported("a wide contact cover must keep li.3 to a node or tall cover two columns away");
@@ -220,7 +221,6 @@ void Builder::grid() {
             int e = add_edge("tie:" + side, li[{level, m}], row ? rail_p : rail_g, 1);
             tie[{row, m}] = e;
             P.kinds.tie.push_back(e);
-            clause({O(e, false), F(tall[{row, m}])});
         }
     }
 
@@ -300,6 +300,14 @@ void Builder::spacing() {
                     clause({F(f, false), U(li[{level, m + d}], false), U(li[{level, m + d / 3 * 2}])});
             if (has(ext, std::make_pair(row, m + 4))) clause({F(f, false), F(ext[{row, m + 4}], false), U(li[{level, m + 2}])});
         }
+        for (auto& [key, e] : tie) {
+            if (key.first != row) continue;
+            int m = key.second;
+            // Two strips to the rail one column apart, or a strip beside a tall cover, leave a notch.
+            if (has(tie, std::make_pair(row, m + 2))) clause({O(e, false), O(tie[{row, m + 2}], false)});
+            for (int d : {-2, 2})
+                if (has(tall, std::make_pair(row, m + d))) clause({O(e, false), F(tall[{row, m + d}], false)});
+        }
         for (auto& [key, f] : tall) {
             if (key.first != row) continue;
             int m = key.second;
@@ -336,22 +344,27 @@ void Builder::spacing() {
         for (int d : {1, 2})
             if (has(licon, k + d)) clause({O(e, false), O(licon[k + d], false)});
 
-    // MET1: via pads on adjacent rows clash (m1.2); a via needs a wire (m1.6); no lone met1
+    // MET1: via pads on adjacent rows clash (m1.2); a via needs a wire (m1.6); a wire ends on a via,
+    // so that no met1 is drawn that joins nothing
     for (auto& [key, e] : via)
         if (has(via, std::make_pair(key.first + 1, key.second))) clause({O(e, false), O(via[{key.first + 1, key.second}], false)});
     for (auto& [key, n] : met) {
         auto [j, i] = key;
-        Clause some;
-        if (has(wire, std::make_pair(j, i - 1))) some.push_back(O(wire[{j, i - 1}]));
-        if (has(wire, std::make_pair(j, i))) some.push_back(O(wire[{j, i}]));
+        Clause wires;
+        for (int k : {i - 1, i})
+            if (has(wire, std::make_pair(j, k))) wires.push_back(O(wire[{j, k}]));
+        Clause no_via = {U(n, false)};
         if (has(via, key)) {
-            Clause c = some;
+            Clause c = wires;
             c.insert(c.begin(), O(via[key], false));
             clause(c);
-            some.push_back(O(via[key]));
+            no_via.push_back(O(via[key]));
         }
-        some.insert(some.begin(), U(n, false));
-        clause(some);
+        for (int k : {i - 1, i}) {
+            Clause c = no_via;
+            if (has(wire, std::make_pair(j, k))) c.push_back(O(wire[{j, k}]));
+            clause(c);
+        }
     }
     // A via lands on a li1 bar three nodes long (li.6).
     for (auto& [key, e] : via) {
@@ -421,14 +434,12 @@ void Builder::devices() {
 
 void Builder::access() {
     const int L = static_cast<int>(rows.size());
-    // Every signal port has a pin on li1.
-    std::vector<int> all_li1;
-    for (auto& [key, v] : li) all_li1.push_back(v);
+    // Every signal port needs an access point; the inputs' points are counted.
     for (auto& port : N.ports) {
         int id = P.net_id(port);
-        if (id > 2) P.pins.push_back({id, all_li1});
+        if (id > 2) P.pins.push_back(id);
     }
-    for (int p : P.inputs)
+    for (int p : P.pins)
         for (int j = 0; j < L; ++j)
             for (int i = 0; i < tracks; ++i) {
                 int m = static_cast<int>(track_x(i) / half);
@@ -563,9 +574,7 @@ std::string problem_json(const Problem& P) {
         return "{\"net\": " + std::to_string(a.net) + ", \"x\": " + um(a.x) + ", \"y\": " + um(a.y) + ", \"node\": " +
                std::to_string(a.node) + ", \"met1\": " + std::to_string(a.met1) + ", \"clear\": " + ints(a.clear) + "}";
     });
-    list(o, "pins", P.pins, [&](const std::pair<int, std::vector<int>>& p) {
-        return "{\"net\": " + std::to_string(p.first) + ", \"nodes\": " + ints(p.second) + "}";
-    }, true);
+    o << "  \"pins\": " << ints(P.pins) << "\n";
     o << "}\n";
     return o.str();
 }

@@ -88,7 +88,7 @@ struct Problem {
     std::vector<PDevice> devices;
     std::vector<int> forbidden_n, forbidden_p;
     std::vector<Access> access;
-    std::vector<std::pair<int, std::vector<int>>> pins;  // net, li1 nodes of which one carries it
+    std::vector<int> pins;  // signal ports' nets: each needs an access point
     EdgeKinds kinds;
 
     int net_id(const std::string& name) const;  // 0 when the net is not in the problem

@@ -21,6 +21,8 @@ CHANGES = [
     (("clauses", 0, 0), ["flag", 2, 1], "clauses[0][0][1]: 2 is out of range 0..1"),
     (("devices", 0, "places", 0, "requires", 0, 0), ["flag", 0], "requires[0][0]: ['flag', 0] is not a literal"),
     (("devices", 0, "row"), "x", "devices[0].row: 'x' is not n or p"),
+    (("pins",), [2], "pins: input net 1 is missing"),
+    (("pins", 0), 7, "pins[0]: 7 is out of range 1..4"),
 ]
 
 

@@ -82,22 +82,20 @@ class Encoding:
         for n in nets:
             self.connect(n, arcs)
 
-        # PINS
-        for net, nodes in p.pins:
-            m.add_bool_or([self.carry[v][net] for v in nodes])
-
         # ACCESS POINTS
-        # A hit implies its conditions but not the converse, which is enough because both levels maximise.
-        self.count = {net: [] for net in p.inputs}
+        # A hit implies its conditions but not the converse: both access levels maximise, and a pin
+        # only needs some hit.
+        hits_of = {net: [] for net in p.pins}
         for i, point in enumerate(p.access):
-            if point.net not in self.count:
-                continue
             hit = m.new_bool_var(f"access_{i}")
             m.add_implication(hit, self.carry[point.node][point.net])
-            m.add_bool_or([self.carry[point.met1][0], self.carry[point.met1][point.net]]).only_enforce_if(hit)
+            m.add_implication(hit, self.carry[point.met1][0])
             for e in point.clear:
                 m.add_implication(hit, self.on[e].Not())
-            self.count[point.net].append(hit)
+            hits_of[point.net].append(hit)
+        for net in p.pins:
+            m.add_bool_or(hits_of[net])
+        self.count = {net: hits_of[net] for net in p.inputs}
         self.least = m.new_int_var(0, len(p.access) if p.inputs else 0, "least")
         for hits in self.count.values():
             m.add(self.least <= sum(hits))

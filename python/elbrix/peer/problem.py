@@ -87,7 +87,7 @@ class Problem:
     devices: tuple[Device, ...]
     forbidden: dict[str, frozenset[int]]  # row to forbidden gate distances
     access: tuple[Access, ...]
-    pins: tuple[tuple[int, tuple[int, ...]], ...]  # net, nodes of which one must carry it
+    pins: tuple[int, ...]  # signal ports' nets, each needing an access point
 
 
 class _Reader:
@@ -251,13 +251,14 @@ def load(path: str | Path) -> Problem:
                                    for k, e in enumerate(clear))))
 
     # PINS
-    pins = []
-    for i, item in enumerate(r.array(r.field(top, "pins", ""), "pins")):
-        at = f"pins[{i}]"
-        nodes_of = r.array(r.field(item, "nodes", at), f"{at}.nodes")
-        pins.append((r.integer(r.field(item, "net", at), f"{at}.net", 1, count),
-                     tuple(r.integer(v, f"{at}.nodes[{k}]", 0, last_node) for k, v in enumerate(nodes_of))))
+    pins = tuple(r.integer(net, f"pins[{i}]", 1, count) for i, net in enumerate(r.array(r.field(top, "pins", ""), "pins")))
+    for net in inputs:
+        if net not in pins:
+            r.fail("pins", f"input net {net} is missing")
+    for i, point in enumerate(access):
+        if point.net not in pins:
+            r.fail(f"access[{i}].net", f"{point.net} is no net of pins")
 
     return Problem(path, hashlib.sha256(raw).hexdigest(), cell, max_sites, nets, inputs, tuple(nodes),
                    tuple(edges), tuple(flags), tuple(touch), clauses, tuple(devices), forbidden, tuple(access),
-                   tuple(pins))
+                   pins)

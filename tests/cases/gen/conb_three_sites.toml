@@ -9,5 +9,5 @@ HI = "1"
 LO = "0"
 
 [solve]
-rlimit = 400000000      # z3 resource count for the whole solve; 'unknown' fails
+rlimit = 200000000      # z3 resource count for the whole solve; 'unknown' fails
 max_sites = 3          # one site short: its gates would stand one column apart

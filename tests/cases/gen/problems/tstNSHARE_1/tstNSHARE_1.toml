@@ -5,4 +5,4 @@ outputs = []
 
 [solve]
 rlimit = 50000000
-max_sites = 6
+max_sites = 5

@@ -8,6 +8,6 @@ its deterministic time over the three levels. Nothing was fixed beforehand in an
 
 | cell | devices | width, sites | least / sum access | z3 rlimit count | z3 s | CP-SAT deterministic time | CP-SAT s | z3 s / CP-SAT s |
 |---|---|---|---|---|---|---|---|---|
-| elINV_1 | 2 | 3 (1.38 um) | 5 / 5 | 24,029,901 | 5.92 | 1.39 | 10.94 | 0.5 |
-| elTAPVPWRVGND_1 | 0 | 1 (0.46 um) | 0 / 0 | 4,058 | 0.02 | 9.68e-06 | 0.00 | 7.3 |
-| elCONB_1 | 2 | 4 (1.84 um) | 0 / 0 | 25,886,280 | 5.80 | 3.06 | 17.86 | 0.3 |
+| elINV_1 | 2 | 3 (1.38 um) | 6 / 6 | 11,662,737 | 3.03 | 3.08 | 11.25 | 0.3 |
+| elTAPVPWRVGND_1 | 0 | 1 (0.46 um) | 0 / 0 | 2,245 | 0.02 | 9.68e-06 | 0.00 | 7.5 |
+| elCONB_1 | 2 | 4 (1.84 um) | 0 / 0 | 25,287,351 | 9.02 | 1.59 | 6.01 | 1.5 |

@@ -33,17 +33,18 @@ knowledge. This note gives the meaning of each field. Both encodings must follow
    false, the other way round when it is true; and every clause of the place's `requires` holds.
 6. **Rows.** For two devices of one row (`"n"` or `"p"`) whose chosen places have gate columns
    `g1` and `g2`, `|g1 - g2|` is not in that row's `forbidden_gate_distances`.
-7. **Pins.** For each entry of `pins`, at least one of its nodes carries its net.
+7. **Pins.** Every net of `pins` has at least one access point (below).
 8. **Connectivity.** An arc is a pair of nodes that is an edge that is on, or a touching pair whose
    nodes are both used. For every net, all used nodes of that net are connected by arcs.
    (By 2 and 3 an arc always joins two nodes of one net.)
 
 ## Objective
 
-For each entry of `access`, the point is an access point of its net `p` when
-`net(node) = p`, `net(met1)` is 0 or `p`, and no edge of `clear` is on. `count(p)` is the number of
-access points of input net `p`. The levels are solved in order, each holding the ones before at
-their optimum:
+For each entry of `access`, the point is an access point of its net `p` when `net(node) = p`,
+`met1` is unused, and no edge of `clear` is on. The cell's own met1 is an obstruction in its LEF, so a
+via pad cannot land on it, even on the pin's own net. `count(p)` is the number of access points of
+input net `p` (every input is also in `pins`). The levels are solved in order, each holding the ones
+before at their optimum:
 
 1. `width_sites`: minimise `w`;
 2. `least_access`: maximise the least `count(p)` over the nets of `inputs` (0 when there is none);
@@ -67,7 +68,7 @@ Equal values are compared between the two solvers, never layouts: equal-valued s
 | `devices` | list of `{name, row, gate, source, drain, places}` | nets by id; `places`: list of `{gate_column, min_sites, gate_node, left_node, right_node, requires}` |
 | `rows` | `{n: {forbidden_gate_distances}, p: {...}}` | |
 | `access` | list of `{net, x, y, node, met1, clear}` | `clear` is a list of edge indices |
-| `pins` | list of `{net, nodes}` | a signal port's net and the li1 nodes that can hold its pin |
+| `pins` | list of net ids | the signal ports; every `access` entry's net is one of them |
 
 A file that lacks a field, holds an index out of range or a literal of another form is refused by
 both readers.

@@ -10,7 +10,7 @@ tests in `tests/peer` expect exactly these values. The `x` and `y` fields are in
 | `split` | 2 | 1 | 1 | connectivity through an edge |
 | `touch` | 1 | 2 | 2 | connectivity through touching pairs |
 | `rows` | 3 | 0 | 0 | forbidden gate distances, rows kept apart, no inputs |
-| `access` | 1 | 1 | 3 | `met1` condition and `clear` |
+| `access` | 1 | 1 | 2 | `met1` condition and `clear` |
 | `infeasible` | none | | | solve exits 3 |
 | `garbled` | | | | truncated JSON, refused |
 
@@ -64,11 +64,11 @@ A is fixed on `li_a` and `li_a2`, which only edge `a_strap` joins, so the strap 
 |---|---|---|---|---|---|---|
 | 0 | A | `li_a` | `met1_b` | | no | met1 carries B |
 | 1 | A | `li_a` | `met1_spare` | `a_strap` | no | the strap is on |
-| 2 | B | `li_b` | `met1_b` | | yes | met1 carries the point's own net |
+| 2 | B | `li_b` | `met1_b` | | no | met1 is used, even by the point's own net |
 | 3 | A | `li_a2` | `met1_spare2` | | yes | met1 is unused |
 | 4 | B | `li_b` | `met1_spare` | | yes | met1 is unused |
 
-A has 1 point and B has 2, so least = 1 and sum = 3.
+A has 1 point and B has 1, so least = 1 and sum = 2.
 
 ## infeasible
 

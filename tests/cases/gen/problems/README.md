@@ -15,6 +15,7 @@ apart when they share a contact and at least five apart otherwise (difftap.3 bet
 tstNTIE_1 has one nfet with both contacts on VGND and its gate on A. At 3 sites the tracks stand at
 half-columns 2, 6 and 10. The rows at 1.19, 1.53 and 1.87 um can carry A on all three tracks (9
 points). On the contact row (0.51 um) the two VGND contacts stand four half-columns apart, at 3 and 7
-or at 5 and 9, and A keeps three half-columns from each, so one track is left (1 point). VGND reaches
-its rail only through a tall contact cover, which comes within 0.09 um of the row at 0.85 um, so that
-row cannot carry A within two half-columns of that contact: one of its three tracks is lost (2 points).
+or at 5 and 9. A keeps three half-columns from each, which leaves one track, and the contact beside
+it must then take a tall cover (a wide one would come within 0.095 um of A's node). A tall cover
+comes within 0.09 um of the row at 0.85 um, so that row loses the track beside it. The contact row
+and the 0.85 um row together give 1 + 2 or 0 + 3 points: 12 in all.
