@@ -124,6 +124,7 @@ void Builder::geometry() {
     if (n_licon0 - end - rail_li < lis || height - rail_li - (p_licon1 + end) < lis)
         unsupported("a tall contact cover must keep li.3 to the rail");
     if (4 * half - hn - he < lis) unsupported("a wide contact cover must keep li.3 to a node or tall cover two columns away");
+    if (6 * half - 2 * he < lis) unsupported("wide contact covers three columns apart must keep li.3");
     if (2 * half - 2 * hn >= lis) unsupported("tall contact covers one column apart are expected to clash");
     if (rows[1] - hn - n_licon1 < lis || p_licon0 - (rows[rows.size() - 2] + hn) < lis)
         unsupported("a wide contact cover must keep li.3 to the next access row");

@@ -57,3 +57,24 @@ def test_both_find_infeasible(tmp_path):
     solved = peer("solve", tmp_path / "out" / "problem" / "tstNSEP_1.json")
     assert solved.returncode == 3, solved.stdout
     assert "infeasible" in solved.stdout
+
+
+def test_least_is_the_smaller_count_in_both_orders(tmp_path):
+    levels = {}
+    for toml in ("tstNPASS_1.toml", "swapped.toml"):
+        cell = tmp_path / toml / "tstNPASS_1"
+        cell.mkdir(parents=True)
+        shutil.copy(CASES / "tstNPASS_1" / "tstNPASS_1.cdl", cell)
+        shutil.copy(CASES / "tstNPASS_1" / toml, cell / "tstNPASS_1.toml")
+        run = elgen(cell, tmp_path / toml / "out")
+        assert run.returncode == 0, run.stderr
+        report = json.loads((tmp_path / toml / "out" / "report" / "tstNPASS_1.json").read_text())
+        counts = {pin: len(points) for pin, points in report["access"].items()}
+        assert counts["A"] != counts["B"]
+        values = tuple(level["value"] for level in report["levels"])
+        assert values[1:] == (min(counts.values()), sum(counts.values()))
+        levels[toml] = values
+    assert levels["tstNPASS_1.toml"] == levels["swapped.toml"]
+    agreed = peer("compare", "--problem", tmp_path / "swapped.toml" / "out" / "problem" / "tstNPASS_1.json",
+                  "--report", tmp_path / "swapped.toml" / "out" / "report" / "tstNPASS_1.json")
+    assert agreed.returncode == 0, agreed.stdout + agreed.stderr

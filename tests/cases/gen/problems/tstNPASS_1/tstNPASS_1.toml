@@ -1,0 +1,11 @@
+name = "tstNPASS_1"
+kind = "logic"
+inputs = ["A", "B"]
+outputs = ["X"]
+
+[function]
+X = "A&B"
+
+[solve]
+rlimit = 200000000
+max_sites = 3

@@ -1,7 +1,7 @@
 # Grid problems for the CP-SAT peer
 
-These problems are written by hand in the format of `src/problem-format.md` and are small enough
-to solve on paper. Each one exercises a few constraints, and its optimum is derived below. The
+These problems were written for the tests in the format of `src/problem-format.md` and are small
+enough to solve on paper. Each one exercises a few constraints, and its optimum is derived below. The
 tests in `tests/peer` expect exactly these values. The `x` and `y` fields are informative only.
 
 | problem | width_sites | least_access | sum_access | exercised |

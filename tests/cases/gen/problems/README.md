@@ -11,6 +11,7 @@ apart when they share a contact and at least five apart otherwise (difftap.3 bet
 | tstNSEP_1 | 5 | 0 / 0 | no net in common: gates at 2 and 7, so 2w - 3 >= 7 |
 | tstNSEP_1 with `narrow.toml` | infeasible at 4 sites | | as above |
 | tstNTIE_1 | 3 | 12 / 12 | see below |
+| tstNPASS_1 | 3 | the smaller count / the sum | inputs A (gate) and B (source) reach unequal counts; `swapped.toml` lists them in the other order and must give the same levels; the counts are not worked out here, the peer checks them |
 
 tstNTIE_1 has one nfet with both contacts on VGND and its gate on A. At 3 sites the tracks stand at
 half-columns 2, 6 and 10. The rows at 1.19, 1.53 and 1.87 um can carry A on all three tracks (9
