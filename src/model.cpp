@@ -168,8 +168,15 @@ void Encoding::connectivity() {
     std::vector<z3::expr> rank, root;
     for (int v = 0; v < V; ++v) {
         rank.push_back(c.bv_const(("rank_" + P.nodes[v].name).c_str(), bits));
-        root.push_back(c.bool_const(("root_" + P.nodes[v].name).c_str()));
-        hard.push_back(z3::implies(root[v], used(v)));
+        // A net with a fixed node (a rail) has it as its root.
+        if (P.nodes[v].net) {
+            root.push_back(c.bool_val(true));
+        } else {
+            root.push_back(c.bool_const(("root_" + P.nodes[v].name).c_str()));
+            hard.push_back(z3::implies(root[v], used(v)));
+            for (auto& n : P.nodes)
+                if (n.net) hard.push_back(z3::implies(root[v], !is(v, n.net)));
+        }
     }
     std::vector<z3::expr_vector> parents;
     for (int v = 0; v < V; ++v) parents.emplace_back(c);

@@ -16,7 +16,7 @@ it and an empty HOME, on 2026-12-19 (this machine: 8 cores, pinned to 2).
 | DR7 | capping counts at 3 hides the scorer fault | the scorer fault on a tests/cases cell | open: build order 3 |
 | DR8 | the dropped-spacing fault may never fail drc | `tests/faults/drop_spacing.patch` drops poly.2 between poly lines one column apart from the z3 encoding; its `[[fault]]` in `signoff/cells-central.toml` rebuilds elgen and writes only elCONB_1 into `views/mag` of the copy (`tests/faults/build_one_cell.sh`); ctest `gen_drop_spacing` shows elCONB_1 narrowing from 4 sites to 3 without the rule | shown: `signoff run signoff/elbrix.toml -D set=central` on 2026-12-19 (8 cores), faults 1 of 1, drop_spacing caught by drc |
 | DR9 | characterisation at a naive script's rate takes hours | `python -m elbrix.char run`: one ngspice process per cell, arc and corner, grid swept inside the deck, adaptive step; runs and seconds per run in the CI log | shown: the 2-core run made 8 ngspice runs, 7.3 s per run (longest 13.7 s, 208 cases), 30.0 s wall on 2 workers, for 3 cells at 2 corners |
-| DR10 | a four-level optimum proved three times is out of reach for large cells | elgen's objective has three levels (width, least access, sum), routing as feasibility, solved level by level and re-proved; the CP-SAT peer proves the same levels; per-cell counts and times in `reports/generator.md` | shown for the general model in `make peer` on 8 cores, 2026-12-19 (`reports/generator.md`): elINV_1 11,662,737 rlimit (solve and re-proof), 3.0 s, CP-SAT 11.3 s; elCONB_1 25,287,351, 9.0 s, CP-SAT 6.0 s; elTAPVPWRVGND_1 2,245, 0.02 s. Not shown for large cells: a 12-device elMUX2B_1 draft found no layout in 30 core-minutes (doc/design_review.rst, G1); its issue fixes the order inside clusters |
+| DR10 | a four-level optimum proved three times is out of reach for large cells | elgen's objective has three levels (width, least access, sum), routing as feasibility, solved level by level and re-proved; the CP-SAT peer proves the same levels; per-cell counts and times in `reports/generator.md` | shown for the general model in `make peer` on 8 cores, 2026-12-19 (`reports/generator.md`): elINV_1 15,019,089 rlimit (solve and re-proof), 4.6 s, CP-SAT 11.7 s; elCONB_1 23,197,048, 9.5 s, CP-SAT 6.2 s; elTAPVPWRVGND_1 2,144, 0.02 s. Not shown for large cells: a 12-device elMUX2B_1 draft found no layout in 30 core-minutes (doc/design_review.rst, G1); its issue fixes the order inside clusters |
 | DR11 | build steps too big for one issue | each issue's closing note gives its flow-run times | ongoing |
 | DR12 | the CI budget scaled from 8 cores | stage times in the CI log; `.ci/run` under `taskset -c 0,1` | shown: the 2-core run of 2026-12-19 (clean clone of 286b7a6, empty HOME, 7 min 10 s), stage times (s): elgen build 25, unit tests 225, extraction 4, characterisation 31, central block 2, peer 19, own checks 1, signoff central 68, signoff full 18; about 9 core-minutes in all. The unit tests take about 7.5 core-minutes, over their 4 |
 | DR13 | own checks do not read signoff/pending | the access check's tests | open: build order 3 |

@@ -8,6 +8,6 @@ its deterministic time over the three levels. Nothing was fixed beforehand in an
 
 | cell | devices | width, sites | least / sum access | z3 rlimit count | z3 s | CP-SAT deterministic time | CP-SAT s | z3 s / CP-SAT s |
 |---|---|---|---|---|---|---|---|---|
-| elINV_1 | 2 | 3 (1.38 um) | 6 / 6 | 11,662,737 | 3.03 | 3.08 | 11.25 | 0.3 |
-| elTAPVPWRVGND_1 | 0 | 1 (0.46 um) | 0 / 0 | 2,245 | 0.02 | 9.68e-06 | 0.00 | 7.5 |
-| elCONB_1 | 2 | 4 (1.84 um) | 0 / 0 | 25,287,351 | 9.02 | 1.59 | 6.01 | 1.5 |
+| elINV_1 | 2 | 3 (1.38 um) | 6 / 6 | 15,019,089 | 4.63 | 3.08 | 11.68 | 0.4 |
+| elTAPVPWRVGND_1 | 0 | 1 (0.46 um) | 0 / 0 | 2,144 | 0.02 | 9.68e-06 | 0.00 | 9.0 |
+| elCONB_1 | 2 | 4 (1.84 um) | 0 / 0 | 23,197,048 | 9.48 | 1.59 | 6.23 | 1.5 |
