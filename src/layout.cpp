@@ -129,16 +129,11 @@ void Logic::local() {
     const Coord end = R.rule("li_enc_licon_end");
     for (size_t f = 0; f < P.flags.size(); ++f) {
         if (!S.flag[f]) continue;
-        const std::string& nm = P.flags[f].name;  // ext:n:M, tall:p:M, ...
-        const bool wide = nm.compare(0, 4, "ext:") == 0;
-        const size_t colon = nm.find(':');
-        const char row = nm[colon + 1];
-        const int m = std::stoi(nm.substr(colon + 3));
-        const int level = row == 'n' ? 0 : static_cast<int>(G.rows.size()) - 1;
-        const int v = at.at({level, m});
-        const Coord x = m * G.half;
-        const Coord y0 = row == 'n' ? G.n_licon0 : G.p_licon0, y1 = row == 'n' ? G.n_licon1 : G.p_licon1;
-        li1(S.net[v], wide ? Rect{x - G.he, y0, x + G.he, y1} : Rect{x - G.hn, y0 - end, x + G.hn, y1 + end});
+        const Flag& F = P.flags[f];
+        const Node& n = P.nodes[F.node];
+        const bool low = n.level == 0;
+        const Coord y0 = low ? G.n_licon0 : G.p_licon0, y1 = low ? G.n_licon1 : G.p_licon1;
+        li1(S.net[F.node], F.wide ? Rect{n.x - G.he, y0, n.x + G.he, y1} : Rect{n.x - G.hn, y0 - end, n.x + G.hn, y1 + end});
     }
 }
 

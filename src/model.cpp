@@ -27,7 +27,6 @@ struct Encoding {
     std::vector<std::vector<z3::expr>> x;        // x[v][n - 1]: node v carries net n
     std::vector<z3::expr> usedv, on, flag, flip;
     std::vector<std::vector<z3::expr>> place;    // place[d][j]
-    std::vector<z3::expr> level_least, level_sum;  // least >= t, sum >= t (t from 1)
     std::vector<std::pair<z3::expr, int>> points;  // access literal, entry index
     std::vector<z3::expr_vector> per_pin;          // access literals of each input pin
     z3::expr_vector all_points;

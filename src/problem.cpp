@@ -67,8 +67,8 @@ struct Builder {
         P.edges.push_back({std::move(name), a, b, std::max({min_sites, P.nodes[a].min_sites, P.nodes[b].min_sites})});
         return static_cast<int>(P.edges.size()) - 1;
     }
-    int add_flag(std::string name, int min_sites) {
-        P.flags.push_back({std::move(name), min_sites});
+    int add_flag(std::string name, int min_sites, int node, bool wide) {
+        P.flags.push_back({std::move(name), min_sites, node, wide});
         return static_cast<int>(P.flags.size()) - 1;
     }
     static Lit U(int n, bool s = true) { return {Lit::used, n, s}; }
@@ -215,9 +215,9 @@ void Builder::grid() {
         for (int row : {0, 1}) {
             int level = row == 0 ? 0 : top;
             std::string side = std::string(row ? "p" : "n") + ":" + std::to_string(m);
-            ext[{row, m}] = add_flag("ext:" + side, sites_for(x + he + lis / 2));
+            ext[{row, m}] = add_flag("ext:" + side, sites_for(x + he + lis / 2), li[{level, m}], true);
             clause({F(ext[{row, m}], false), U(li[{level, m}])});
-            tall[{row, m}] = add_flag("tall:" + side, P.nodes[li[{level, m}]].min_sites);
+            tall[{row, m}] = add_flag("tall:" + side, P.nodes[li[{level, m}]].min_sites, li[{level, m}], false);
             clause({F(tall[{row, m}], false), U(li[{level, m}])});
             int e = add_edge("tie:" + side, li[{level, m}], row ? rail_p : rail_g, 1);
             tie[{row, m}] = e;

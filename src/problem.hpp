@@ -32,6 +32,8 @@ struct Edge {
 struct Flag {
     std::string name;
     int min_sites = 1;
+    int node = -1;     // the contact node it covers
+    bool wide = true;  // a wide contact cover (along x), else a tall one (along y)
 };
 
 struct Lit {

@@ -16,10 +16,13 @@ built or not met yet is in `signoff/pending`, the one list of it.
 On a fresh machine of the `chip` kind, as root:
 
     make          # installs what is missing (tools/install_deps.sh, the venv), builds everything under build/
-    make check    # the tests (ctest, pytest) and sign-off of both sets
+    make check    # the tests (ctest, pytest), the CP-SAT peer against elgen, and sign-off of both sets
 
-`make views` copies the built views that are committed (`views/`) from `build/`. `.ci/run` is CI:
-it installs, runs `make check`, and prints each stage's time and `signoff/pending`.
+`make peer` solves every cell's grid problem (`build/problem/CELL.json`) again with the CP-SAT peer
+and fails unless it reaches elgen's optimum at every level; it also writes the generator's effort
+table, `build/reports/generator.md`. `make views` copies the built views that are committed
+(`views/` and `reports/generator.md`) from `build/`. `.ci/run` is CI: it installs, runs
+`make check`, and prints each stage's time and `signoff/pending`.
 
 ## Sign-off
 
