@@ -122,7 +122,7 @@ void Logic::local() {
     for (int e : P.kinds.tie) {
         if (!S.on[e]) continue;
         const Node& a = P.nodes[P.edges[e].a];
-        const bool top = P.nodes[P.edges[e].b].net == 2;
+        const bool top = a.level != 0;  // a P-row contact's strip runs up to VPWR
         li1(S.net[P.edges[e].a], top ? Rect{a.x - G.hn, a.y, a.x + G.hn, L.height} : Rect{a.x - G.hn, 0, a.x + G.hn, a.y});
     }
     // Contact covers: wide along x, tall along y (li.5).

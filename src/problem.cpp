@@ -200,11 +200,12 @@ void Builder::grid() {
                                                    sites_for(x + hn + lis / 2), 0, static_cast<int>(j), m);
         }
     for (size_t j = 0; j + 1 < rows.size(); ++j)
-        for (int m = m_lo; m <= m_hi; ++m)
-            vert[{static_cast<int>(j), m}] = add_edge("vert:" + std::to_string(j) + ":" + std::to_string(m), li[{static_cast<int>(j), m}],
-                                                      li[{static_cast<int>(j) + 1, m}], 1);
-    P.kinds.vertical.clear();
-    for (auto& [key, e] : vert) P.kinds.vertical.push_back(e);
+        for (int m = m_lo; m <= m_hi; ++m) {
+            int e = add_edge("vert:" + std::to_string(j) + ":" + std::to_string(m), li[{static_cast<int>(j), m}],
+                             li[{static_cast<int>(j) + 1, m}], 1);
+            vert[{static_cast<int>(j), m}] = e;
+            P.kinds.vertical.push_back(e);
+        }
 
     // Contact covers (wide or tall) and rail ties at contact columns (odd half-columns).
     const int top = static_cast<int>(rows.size()) - 1;
