@@ -22,7 +22,7 @@ RULES       := tech/elsite.toml
 # Each stage prints its time and keeps it in build/ci-stages.txt for the CI log's summary.
 stamp       = @mkdir -p build; echo "stage $(1): $$(( $$(date +%s) - $$t0 )) s" | tee -a build/ci-stages.txt
 
-.PHONY: all deps venv elgen cells extract char block views peer own-checks unit check signoff-central signoff-full clean
+.PHONY: all deps venv elgen cells extract char block views peer own-checks unit check signoff-central signoff-full study mux2b-trial clean
 all: cells extract char block
 
 deps:
@@ -116,6 +116,23 @@ signoff-full: signoff-central
 	$(call stamp,signoff full)
 
 check: unit signoff-full
+
+# The select-edge study of elMUX2B_1 on its schematic (reports/mux2b-study.md), outside CI: about
+# 3 minutes on 8 cores. It takes the trial solve's summary from build/trial/elgen.txt when present.
+study: venv
+	$(VPY) -m elbrix.bench.study --jobs $(NUM_CORES) --out build/study --report reports/mux2b-study.md \
+	  --run "make study on $$(nproc) cores, $$(date -u +%Y-%m-%d)" \
+	  $$( [[ -f build/trial/elgen.txt ]] && echo --trial build/trial/elgen.txt )
+
+# A trial solve of elMUX2B_1 through elgen at z3's largest rlimit count, outside CI: about 40 minutes
+# of one core. Not a gate; its outcome is input for the layout step.
+mux2b-trial: $(ELGEN)
+	rm -rf build/trial && mkdir -p build/trial/cells
+	cp -r cells/elMUX2B_1 build/trial/cells/
+	sed -i 's/^rlimit = .*/rlimit = 4294967295/; s/^max_sites = .*/max_sites = 16/' build/trial/cells/elMUX2B_1/elMUX2B_1.toml
+	start=$$(date +%s)
+	$(ELGEN) --rules $(RULES) --cell build/trial/cells/elMUX2B_1 --out build/trial/out > build/trial/log.txt 2>&1 && rc=0 || rc=$$?
+	{ echo "Command: make mux2b-trial (elgen at rlimit 4294967295, max_sites 16), exit $$rc after $$(( $$(date +%s) - start )) s."; echo; sed 's/^/    /' build/trial/log.txt; } > build/trial/elgen.txt
 
 clean:
 	rm -rf build

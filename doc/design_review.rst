@@ -17,7 +17,7 @@ mux2b_boost, mux2b_peak_floor and mux2b_peak_ceiling all pass.
 
 *Rule:* the boost is measured in a window that ends when the Trimmer's gate has fallen by 10 % of
 VDD, and the least over all histories is reported (``benches/README.md``, mux2b_boost).
-*State:* not built yet; ``signoff/pending`` row ``plan:case:boost-with-trimmer-off``.
+*State:* built (DR16 in the table of the select-edge study below).
 
 2. XOR-gated ring oscillator that neither stops nor restarts cleanly
 --------------------------------------------------------------------
@@ -43,7 +43,8 @@ inverter.
 *Rule:* the swing is the lowest settled high minus the highest settled low over every history,
 select edges, slow data edges and a long high hold included (``benches/README.md``, mux2b_boost and
 mux2k_keeper).
-*State:* not built yet; ``signoff/pending`` row ``plan:case:swing-over-histories``.
+*State:* built for mux2b_boost (DR18 below); mux2k_keeper is not built yet, ``signoff/pending`` row
+``plan:case:swing-over-histories``.
 
 Review of the generator's general model
 =======================================
@@ -109,3 +110,67 @@ re-proof; the pads at the first and last track.
 A further case came up while the cells were built: elCONB_1's HI had no on-track point (its outputs
 were not in the objective) and OpenROAD stopped with DRT-0073. Every signal port now needs at least
 one access point (``pins`` in ``src/problem-format.md``).
+
+The select-edge study of elMUX2B_1
+==================================
+
+The plan review's cases on the boosted mux, as the schematic study answered them. The study is
+``make study`` (``reports/mux2b-study.md``, 8 cores, 2026-12-20). The bench is mux2b_boost, run by
+``signoff run signoff/elbrix.toml -D set=central`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, state
+   * - DR1
+     - S rising with A1 = 1 held: the thesis circuit leaves M at 0.50 V (tt) and 0.31 V (ss), and X
+       never rises. A Keeper on M, or a restorer with p/n = 1, leaves the same case failing.
+     - high
+     - pfet halves MQ0 and MQ1 (gates S and SB) beside the pass transistors take M to the selected
+       input's rail after any select edge. The Trimmer's gate stays at R, and no Keeper is needed.
+     - met on the schematic: settle error 0.0 % and swing 100 % at tt and ss over every history
+       (study; mux2b_settle and mux2b_swing met by signoff on the schematic)
+   * - DR2
+     - The gate node's memory: the A1 rise after a settled start takes 126.5 ps (tt) and 197.8 ps
+       (ss); 0.1 ns after a select edge it takes 170.8 ps and 262.0 ps, 35 % and 32 % slower.
+     - medium
+     - None yet: Liberty will hold the settled start, and the slower histories are a listed miss for
+       the circuit.
+     - open: ``plan:figure:mux2b-history-delay``; arcs after the layout (build order 5)
+   * - DR16
+     - The Trimmer's pull-up read as boost.
+     - high
+     - The boost window ends when R has fallen by 10 % of VDD. A twin of the cell, with each
+       measured rising edge held back one step, takes off the Isolator's own charging after a select
+       edge.
+     - ``tests/bench/test_boost.py``: a 0.05 V coupling followed by the Trimmer's pull to 1.8 V reads
+       0.05 V; charge sharing agrees with the bench's boost to 0.99 (tt) and 1.06 (ss) (study, hand
+       checks)
+   * - DR18
+     - Swing taken as max minus min hides a degraded select edge.
+     - high
+     - Lowest settled high less highest settled low over every settle point; a level on the wrong
+       side counts as it lies.
+     - ``tests/bench/test_boost.py``: R at 0.15 V after a select edge beside a data edge to 0 V reads
+       91.7 %; 0.035 V and 0.037 V either side of 98 %
+   * - DR19
+     - The floor VDD-VP exists only just after a select edge.
+     - high
+     - Data edges 0.1, 0.3 and 1 ns after each select edge, both senses; VP from the lowest pre-edge
+       level. The floor is 0.80 V (tt) and 0.51 V (ss) with the wiring estimate, 0.1 ns after S
+       falls. The Isolator-alone transient is within 0.04 V of the bench's gate at 0.1, 0.3 and 1 ns.
+       The least boost is always one of these histories: 0.254 V (tt) and 0.180 V (ss).
+     - open: ``plan:figure:mux2b-boost-doubled-c``; the headroom to 2VDD-VP at ss, -0.031 V on the
+       bare schematic (``elbrix:spec:mux2b_peak_ceiling/schematic``)
+   * - DR20
+     - The schematic lacks half the gate node's capacitance.
+     - high
+     - Every CDL device carries ad, as, pd and ps. The study adds a wiring estimate and runs once more
+       with the gate's non-coupling capacitance (0.84 fF tt, 0.95 fF ss) added again.
+     - open: with it doubled the least boost is 0.121 V (tt) and 0.078 V (ss), so the circuit is not
+       accepted yet (``plan:figure:mux2b-boost-doubled-c``)

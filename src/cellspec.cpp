@@ -1,3 +1,4 @@
+#include <limits>
 #include "cellspec.hpp"
 
 #include "error.hpp"
@@ -60,6 +61,10 @@ CellSpec read_cellspec(const std::string& path, int template_max_sites) {
     if (!rl) throw InputError(path, line_of(st), "[solve] lacks 'rlimit'");
     auto rv = rl->value<int64_t>();
     if (!rv || *rv < 1) throw InputError(path, line_of(*rl), "'rlimit' must be a positive whole number");
+    // z3 takes rlimit as a 32-bit unsigned parameter and wraps a larger count.
+    if (*rv > static_cast<int64_t>(std::numeric_limits<unsigned>::max()))
+        throw InputError(path, line_of(*rl), "'rlimit' is past z3's largest count, " +
+                         std::to_string(std::numeric_limits<unsigned>::max()));
     C.rlimit = static_cast<unsigned long>(*rv);
     const toml::node* ms = st.get("max_sites");
     if (!ms) throw InputError(path, line_of(st), "[solve] lacks 'max_sites'");

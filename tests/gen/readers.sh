@@ -36,11 +36,14 @@ expect_error "device under 0.42 um" "elINV_1.cdl:3: MN: w below the template's l
 rm -f "$WORK/cells/elINV_1/elINV_1.cdl"
 expect_error "missing CDL" "elINV_1.cdl: cannot be read" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
 
-# Cell TOML: garbled line, missing file, rlimit that is no count.
+# Cell TOML: garbled line, missing file, rlimit that is no count or too large.
 make_cell elINV_1 "$REPO/cells/elINV_1/elINV_1.cdl" "$CASES/garbled_cell.toml"
 expect_error "garbled cell TOML" "elINV_1.toml:2:" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
 make_cell elINV_1 "$REPO/cells/elINV_1/elINV_1.cdl" "$CASES/bad_rlimit.toml"
 expect_error "rlimit that is no count" "elINV_1.toml:[0-9]+: 'rlimit' must be a positive whole number" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
+# one past z3's 32-bit count: refused, never wrapped
+make_cell elINV_1 "$REPO/cells/elINV_1/elINV_1.cdl" "$CASES/huge_rlimit.toml"
+expect_error "rlimit one past 2^32-1" "elINV_1.toml:[0-9]+: 'rlimit' is past z3's largest count, 4294967295" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
 rm -f "$WORK/cells/elINV_1/elINV_1.toml"
 expect_error "missing cell TOML" "elINV_1.toml: cannot be read" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"
 [[ ! -e $WORK/out ]] && ok "no failed run wrote anything" || fail "a failed run wrote $(ls -R "$WORK/out")"

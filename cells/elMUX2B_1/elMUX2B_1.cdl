@@ -1,0 +1,34 @@
+* elMUX2B_1: X = S ? A1 : A0, through capacitively boosted NMOS pass transistors. Schematic written as
+* a netlist; it is the LVS truth and is never derived from layout.
+*
+* Each pass gate (G0, G1) is driven from its select polarity (SB, S) through an Isolator (nfet, gate at
+* VPWR) with a Trimmer (pfet, gate R) beside it. A rising data edge couples into the floating pass gate
+* and lifts it above VDD; the Trimmer turns on only once R has fallen, so it ends the boost and brings the
+* gate back to VDD. The restorer (MNR, MPR) inverts the mux node M and the output inverter drives X.
+*
+* MQ0 and MQ1 are pfet halves beside the pass transistors, gated by the opposite select polarity. Without
+* them a select edge with the new data already high leaves the pass gate at VDD-VP with nothing to boost
+* it, and M stops at 0.55 V (tt) or 0.37 V (ss), below the restorer's threshold; the thesis's select is
+* static and never meets this case. The study in reports/mux2b-study.md gives the runs.
+*
+* Sizes: every device of the switch at 0.42/0.15, the least width the combined models bin (the thesis's
+* 130 nm column has 160 nm). The restorer keeps Wn at the least width and takes Wp = 0.895 um, the widest
+* single finger of the template's p row, for p/n = 2.13 against the thesis's 2.5.
+* ad, as, pd, ps: each terminal as a contacted end of the template's rows, 0.28 um of diffusion past the
+* gate, so that the schematic carries its junction capacitance.
+.SUBCKT elMUX2B_1 A0 A1 S VGND VNB VPB VPWR X
+MNS SB S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
+MPS SB S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2352 as=0.2352 pd=2.24 ps=2.24
+MI0 G0 VPWR SB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
+MI1 G1 VPWR S VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
+MT0 G0 R SB VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
+MT1 G1 R S VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
+MN0 M G0 A0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
+MN1 M G1 A1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
+MQ0 M S A0 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
+MQ1 M SB A1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
+MNR R M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
+MPR R M VPWR VPB sky130_fd_pr__pfet_01v8 w=0.895 l=0.15 ad=0.2506 as=0.2506 pd=2.35 ps=2.35
+MNO X R VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1176 pd=1.4 ps=1.4
+MPO X R VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2352 as=0.2352 pd=2.24 ps=2.24
+.ENDS

@@ -1,0 +1,1 @@
+"""Benches of the boosted cells: input histories, decks and their figures."""

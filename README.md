@@ -8,7 +8,11 @@ PMOS Trimmer beside it, and a non-skewed restorer behind. Its cells sit on a den
 `elgen` (C++17, z3 and Boost.Polygon), which solves each cell's layout for on-track pin access.
 The cells are characterised with the project's own ngspice runs and routed in real OpenROAD blocks.
 
-Built today: elINV_1, elTAPVPWRVGND_1 and elCONB_1, with every view, and a small routed block. What is not
+Built today: elINV_1, elTAPVPWRVGND_1 and elCONB_1, with every view, and a small routed block.
+elMUX2B_1, the boosted mux, has its schematic and its bench, mux2b_boost, which signoff runs on the
+schematic until the layout lands. Its select-edge study is `reports/mux2b-study.md`. The thesis's
+switch there gains pfet halves beside the pass transistors, because a live select edge with the new
+data already high would otherwise leave the mux node below the restorer's threshold. What is not
 built or not met yet is in `signoff/pending`, the one list of it.
 
 ## Commands
@@ -23,6 +27,11 @@ and fails unless it reaches elgen's optimum at every level; it also writes the g
 table, `build/reports/generator.md`. `make views` copies the built views that are committed
 (`views/` and `reports/generator.md`) from `build/`. `.ci/run` is CI: it installs, runs
 `make check`, and prints each stage's time and `signoff/pending`.
+
+Two runs stay outside CI. `make study` runs the select-edge study of elMUX2B_1 on its schematic
+(about 3 minutes on 8 cores) and writes `reports/mux2b-study.md`. `make mux2b-trial` is a trial solve
+of elMUX2B_1 through elgen at z3's largest rlimit count (about 40 minutes of one core), whose summary
+the next `make study` puts in the report.
 
 ## Sign-off
 
@@ -40,6 +49,7 @@ means that everything that failed is on `signoff/pending`; no release is cut whi
 | `src/` | `elgen`, the generator: readers, the grid problem (`src/problem-format.md`), its z3 solve, the Magic/GDS/LEF/SPICE writers |
 | `python/elbrix/peer/` | the CP-SAT peer: its own model of each cell's grid problem, which must reach elgen's optimum |
 | `python/elbrix/char/` | the characteriser: ngspice runs, Liberty per set and corner, Verilog |
+| `python/elbrix/bench/` | the boosted cells' histories, the mux2b_boost deck and its figures, and the select-edge study |
 | `flow/`, `structures/` | the OpenROAD block flow and the blocks' netlists |
 | `benches/` | ngspice benches and what each must measure |
 | `views/` | the committed views (`.mag`, LEF, Liberty, Verilog), copied from `build/` by `make views` |
