@@ -128,16 +128,16 @@ The plan review's cases on the boosted mux, as the schematic study answered them
      - fix or reason for none
      - test or run, state
    * - DR1
-     - S rising with A1 = 1 held: the thesis circuit leaves M at 0.50 V (tt) and 0.31 V (ss), and X
-       never rises. A Keeper on M, or a restorer with p/n = 1, leaves the same case failing.
+     - S rising with A1 = 1 held: the thesis circuit leaves M at 0.49 V (tt) and 0.31 V (ss) 3 ns later,
+       and X never rises. A Keeper on M, or a restorer with p/n = 1, leaves the same case failing.
      - high
      - pfet halves MQ0 and MQ1 (gates S and SB) beside the pass transistors take M to the selected
        input's rail after any select edge. The Trimmer's gate stays at R, and no Keeper is needed.
      - met on the schematic: settle error 0.0 % and swing 100 % at tt and ss over every history
        (study; mux2b_settle and mux2b_swing met by signoff on the schematic)
    * - DR2
-     - The gate node's memory: the A1 rise after a settled start takes 126.5 ps (tt) and 197.8 ps
-       (ss); 0.1 ns after a select edge it takes 170.8 ps and 262.0 ps, 35 % and 32 % slower.
+     - The gate node's memory: the A1 rise after a settled start takes 123.9 ps (tt) and 192.0 ps
+       (ss); 0.1 ns after a select edge it takes 160.6 ps and 246.8 ps, 30 % and 29 % slower.
      - medium
      - None yet: Liberty will hold the settled start, and the slower histories are a listed miss for
        the circuit.
@@ -149,7 +149,7 @@ The plan review's cases on the boosted mux, as the schematic study answered them
        measured rising edge held back one step, takes off the Isolator's own charging after a select
        edge.
      - ``tests/bench/test_boost.py``: a 0.05 V coupling followed by the Trimmer's pull to 1.8 V reads
-       0.05 V; charge sharing agrees with the bench's boost to 0.99 (tt) and 1.06 (ss) (study, hand
+       0.05 V; charge sharing agrees with the bench's boost to 1.00 (tt) and 1.07 (ss) (study, hand
        checks)
    * - DR18
      - Swing taken as max minus min hides a degraded select edge.
@@ -162,15 +162,92 @@ The plan review's cases on the boosted mux, as the schematic study answered them
      - The floor VDD-VP exists only just after a select edge.
      - high
      - Data edges 0.1, 0.3 and 1 ns after each select edge, both senses; VP from the lowest pre-edge
-       level. The floor is 0.80 V (tt) and 0.51 V (ss) with the wiring estimate, 0.1 ns after S
+       level. The floor is 0.79 V (tt) and 0.48 V (ss) with the wiring estimate, 0.1 ns after S
        falls. The Isolator-alone transient is within 0.04 V of the bench's gate at 0.1, 0.3 and 1 ns.
-       The least boost is always one of these histories: 0.254 V (tt) and 0.180 V (ss).
-     - open: ``plan:figure:mux2b-boost-doubled-c``; the headroom to 2VDD-VP at ss, -0.031 V on the
+       The least boost is always one of these histories: 0.243 V (tt) and 0.152 V (ss).
+     - open: ``plan:figure:mux2b-boost-doubled-c``; the headroom to 2VDD-VP at ss, -0.049 V on the
        bare schematic (``elbrix:spec:mux2b_peak_ceiling/schematic``)
    * - DR20
      - The schematic lacks half the gate node's capacitance.
      - high
      - Every CDL device carries ad, as, pd and ps. The study adds a wiring estimate and runs once more
        with the gate's non-coupling capacitance (0.84 fF tt, 0.95 fF ss) added again.
-     - open: with it doubled the least boost is 0.121 V (tt) and 0.078 V (ss), so the circuit is not
+     - open: with it doubled the least boost is 0.112 V (tt) and 0.066 V (ss), so the circuit is not
        accepted yet (``plan:figure:mux2b-boost-doubled-c``)
+
+Review of the elMUX2B_1 change
+==============================
+
+The change (pfet halves MQ0 and MQ1 beside the pass transistors, the Trimmer's gate kept at R, and
+the mux2b_boost definitions) went to one reviewer with the issue's requirements, the schematic and
+``benches/README.md`` only. The reviewer ran its own ngspice decks on the schematic at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, state
+   * - M1
+     - S falls with A0 = A1 = 0 and A0 rises 0.1 ns later, at ss, with 0.65 fF more on G0. The
+       coupling is 0.187 V, below the 0.2 V row, and the bench never runs this doubled case.
+     - high
+     - None in the bench, which judges the netlist that signoff gives; after the layout, extraction
+       carries the real capacitance. The doubled case is the study's acceptance test, and the circuit
+       fails it.
+     - ``make study`` (doubled rows); open: ``plan:figure:mux2b-boost-doubled-c``
+   * - M2
+     - The same history at ss: the twin's gate is not boosted, so its Isolator delivers 0.119 V of
+       charge where the cell's delivers 0.036 V. The bench reads 0.236 V against about 0.32 V of
+       coupling. At +0.3 ns with doubled capacitance it reads 0.180 V where 0.201 V is true.
+     - high
+     - None yet. The twin errs low only, so it can fail a cell that boosts but cannot pass one that
+       does not. The charge-based correction needs the Isolator's and Trimmer's currents, which
+       signoff's extracted netlist does not name.
+     - open: ``plan:case:boost-twin-reads-low``
+   * - M3
+     - S rises with A0 = 1, A1 = 0, and A1 rises 0.1 ns later. R is still low, so the Trimmer is on
+       from the start, the window never closes at ss, and the boost reads -0.117 V. Such an edge would
+       set the least.
+     - high
+     - Fixed: an edge whose restorer output starts more than 10 % of VDD below its rail is counted
+       apart (``trimmer_on_edges``) and keeps its peak. The histories now hold every data edge after
+       a select edge with the other input at both levels.
+     - ``tests/bench/test_boost.py``: just either side of 90 % of VDD; such an edge does not set
+       the least
+   * - M4
+     - DR2: the plan states no 5 % or 2 ps rule, and the settled start from the operating point is
+       never reached in use. After a 1 us idle G1 is at 1.30 V, and the rise is 15 % slower.
+     - medium
+     - The study lists every A1 history slower than its settled start by more than 5 % and 2 ps.
+       Liberty keeps the start that signoff's arcs re-simulate, as the plan says.
+     - ``reports/mux2b-study.md`` (DR2 table); open: ``plan:figure:mux2b-history-delay``
+   * - M5
+     - Oxide at tt after a falling data edge: 1.935 V at a 2 ps step and 1.955 V at 20 ps, a step
+       error larger than the 15 mV margin.
+     - medium
+     - Fixed: the deck sets reltol 1e-5 and trtol 1. The study runs the deck once more at a 20 ps
+       largest step and reports the difference. The bare schematic's 1.968 V, listed as unmet before,
+       was this error.
+     - ``reports/mux2b-study.md`` (bare schematic, step check); signoff on the schematic: 1.927 V
+   * - M6
+     - The floor row cannot fail. Each peak lies at or above its own edge's start, and the floor is the
+       lowest start.
+     - medium
+     - None. The row and the floor's definition (the lowest pre-edge level, DR19) are the plan's,
+       and the row holds by construction. It would catch only a bench that took a peak below its own
+       edge's start.
+     - noted
+   * - M7
+     - The CDL comment gave the thesis circuit's stopping level with no time, and M keeps creeping
+       (0.48, 0.54, 0.58 V at 2, 5, 10 ns, tt).
+     - low
+     - Fixed: the comment gives the time.
+     - ``cells/elMUX2B_1/elMUX2B_1.cdl``
+
+The reviewer also checked and found no fault in the swing over all eight select-edge histories,
+glitches on X across select edges with both inputs high, start-up with VDD ramped over 1 ns, the
+Trimmer's own gate-to-drain voltage, slow 1.5 ns edges, and the CDL's ad, as, pd and ps.

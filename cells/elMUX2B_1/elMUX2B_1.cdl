@@ -8,12 +8,13 @@
 *
 * MQ0 and MQ1 are pfet halves beside the pass transistors, gated by the opposite select polarity. Without
 * them a select edge with the new data already high leaves the pass gate at VDD-VP with nothing to boost
-* it, and M stops at 0.55 V (tt) or 0.37 V (ss), below the restorer's threshold; the thesis's select is
-* static and never meets this case. The study in reports/mux2b-study.md gives the runs.
+* it, and 3 ns later M has crept only to 0.49 V (tt) or 0.31 V (ss), below the restorer's threshold.
+* The thesis's select is static and never meets this case. reports/mux2b-study.md gives the runs.
 *
 * Sizes: every device of the switch at 0.42/0.15, the least width the combined models bin (the thesis's
 * 130 nm column has 160 nm). The restorer keeps Wn at the least width and takes Wp = 0.895 um, the widest
-* single finger of the template's p row, for p/n = 2.13 against the thesis's 2.5.
+* single finger of the template's p row, for p/n = 2.13 against the thesis's 2.5. The S inverter and the
+* output inverter, which the thesis's switch does not have, take elINV_1's sizes.
 * ad, as, pd, ps: each terminal as a contacted end of the template's rows, 0.28 um of diffusion past the
 * gate, so that the schematic carries its junction capacitance.
 .SUBCKT elMUX2B_1 A0 A1 S VGND VNB VPB VPWR X

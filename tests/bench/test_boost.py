@@ -80,6 +80,30 @@ def test_window_end_between_samples_counts(tmp_path):
     assert fig.boost_v == pytest.approx(0.5 * 0.22 / 0.4, abs=0.005)
 
 
+@pytest.mark.parametrize("restorer_pre, counted", [(VDD * 0.9 - 0.005, False), (VDD * 0.9 + 0.005, True)])
+def test_edge_that_finds_the_trimmer_on_is_counted_apart(tmp_path, restorer_pre, counted):
+    # a weak rise (0.05 V) on an edge whose restorer output starts just either side of 90 % of VDD
+    h, s = one_rise(0.05)
+    s["xdut.r"] = [(0, restorer_pre), (3.2, restorer_pre), (3.4, 0), (6.1, 0), (6.2, VDD)]
+    path = tmp_path / "wave.dat"
+    write_waves(path, h, s)
+    if counted:
+        fig = figures(MUX2B, h, read_waves(path, PROBES), VDD)
+        assert fig.boost_v == pytest.approx(0.05, abs=0.005) and fig.trimmer_on_edges == 0
+    else:
+        with pytest.raises(WaveError):      # the only rising edge found the Trimmer on
+            figures(MUX2B, h, read_waves(path, PROBES), VDD)
+
+
+def test_trimmer_on_edge_does_not_set_the_least(tmp_path):
+    h, s = two_rises(0.4, 0.05)
+    s["xdut.r"] = [(0, VDD), (3.2, VDD), (3.4, 0), (6.1, 0), (6.2, VDD), (8.9, VDD), (9.0, 0.5),
+                   (12.1, 0.5), (12.2, VDD)]
+    fig = run(tmp_path, h, s)
+    assert fig.boost_v == pytest.approx(0.4, abs=0.005)
+    assert (fig.boost_edges, fig.trimmer_on_edges) == (1, 1)
+
+
 def test_trimmer_pull_up_alone_is_no_boost(tmp_path):
     # gate at 1.1 V, 0.05 V of coupling, then the Trimmer pulls it to 1.8 V: the whole edge rises
     # 0.75 V, the boost is 0.05 V
@@ -260,8 +284,9 @@ def test_history_covers_every_case_of_the_readme():
             assert f"{side}_{case}" in names
     for after in ("0p1", "0p3", "1"):
         for data in ("rise", "fall"):
-            assert f"a1_{data}_{after}ns_after_s_rise" in names
-            assert f"a0_{data}_{after}ns_after_s_fall" in names
+            for other in ("high", "low"):
+                assert f"a1_{data}_{after}ns_after_s_rise_other_{other}" in names
+                assert f"a0_{data}_{after}ns_after_s_fall_other_{other}" in names
     for sense in ("rise", "fall"):
         for new in ("high", "low"):
             assert any(n.startswith(f"s_{sense}_new_{new}") for n in names)

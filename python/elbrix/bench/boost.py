@@ -4,7 +4,9 @@ Read per step of elbrix.bench.histories:
 - boost: on each rising edge of the selected data, the pass gate's rise above its level before the
   edge, less the rise of the twin's gate (the same history with that edge held back), taken only
   until the restorer output (the Trimmers' gate) has fallen by 10 % of VDD. The twin takes off what
-  the Isolator still charges after a select edge. The figure is the least over the edges.
+  the Isolator still charges after a select edge. An edge that finds the restorer output already
+  10 % of VDD below its rail (the Trimmer on, just after a select edge that pulled X high) has no
+  boost to measure; such edges are counted apart. The figure is the least over the other edges.
 - floor VDD-VP: the lowest selected pass-gate level at the start of any data edge; peak: the highest
   pass-gate level over a rising data edge's step; above the floor, the lowest peak less the floor;
   below the ceiling 2VDD-VP, the ceiling less the highest peak.
@@ -119,6 +121,7 @@ class StepFigures:
     boost_v: float | None = None
     delay_ps: float | None = None
     window_end_s: float | None = None   # where the boost window closed
+    trimmer_on: bool = False            # a rising edge that found the Trimmer on: no boost to measure
     node_v: float | None = None         # settled mux node
     restorer_v: float | None = None     # settled restorer output
     output_error_pct: float | None = None
@@ -135,6 +138,8 @@ class Figures:
     restorer_swing_pct: float
     settle_error_pct: float
     steps: list[StepFigures]
+    boost_edges: int
+    trimmer_on_edges: int
 
     def lines(self) -> list[str]:
         out = [
@@ -146,6 +151,8 @@ class Figures:
             f"max_oxide_v = {self.max_oxide_v:.4f}",
             f"restorer_swing_pct = {self.restorer_swing_pct:.3f}",
             f"settle_error_pct = {self.settle_error_pct:.3f}",
+            f"boost_edges = {self.boost_edges}",
+            f"trimmer_on_edges = {self.trimmer_on_edges}",
         ]
         for s in self.steps:
             if s.delay_ps is not None and s.step.name:
@@ -177,9 +184,12 @@ def figures(cell: BoostedCell, history: History, waves: Waves, vdd: float) -> Fi
 
         if step.pin == side.data:
             fig.pre_gate_v = waves.at(gate, t0)
+            trimmer_pre = waves.at(restorer, t0)
             if step.level == 1:
                 fig.peak_v = max(waves[gate][i] for i in waves.span(t0, t1))
-                trimmer_pre = waves.at(restorer, t0)
+            if step.level == 1 and trimmer_pre < (1 - TRIMMER_ON_SHARE) * vdd:
+                fig.trimmer_on = True
+            elif step.level == 1:
                 t_on = waves.crossing(restorer, trimmer_pre - TRIMMER_ON_SHARE * vdd, t0, t1) or t1
                 twin = f"{TWIN}.{side.gate}"
                 twin_pre = waves.at(twin, t0)
@@ -213,7 +223,7 @@ def figures(cell: BoostedCell, history: History, waves: Waves, vdd: float) -> Fi
     if not highs or not lows:
         raise WaveError("the restorer output was never settled both high and low")
     floor = min(f.pre_gate_v for f in edges)
-    peaks = [f.peak_v for f in rising]
+    peaks = [f.peak_v for f in edges if f.peak_v is not None]
     oxide = 0.0
     for s in cell.sides:
         g, d = waves[f"xdut.{s.gate}"], waves[s.source]
@@ -229,4 +239,6 @@ def figures(cell: BoostedCell, history: History, waves: Waves, vdd: float) -> Fi
         restorer_swing_pct=(min(highs) - max(lows)) / vdd * 100,
         settle_error_pct=settle,
         steps=results,
+        boost_edges=len(rising),
+        trimmer_on_edges=sum(f.trimmer_on for f in results),
     )

@@ -69,15 +69,11 @@ MUX2B = BoostedCell(
 class Step:
     name: str           # '' for a setup step
     time_ns: float      # start of the input ramp
-    pin: str            # '' for a hold
+    pin: str
     level: int          # new level of pin
     slew_ns: float
     length_ns: float    # until the next step
     levels: dict        # every input after the step
-
-    @property
-    def mid_ns(self) -> float:
-        return self.time_ns + ramp_ns(self.slew_ns) / 2
 
     @property
     def settles(self) -> bool:
@@ -104,6 +100,13 @@ class History:
         if self.levels[pin] != level:
             self.change(pin, level)
 
+    def wait(self, length: float) -> None:
+        """Hold every input a while longer after the last step."""
+        last = self.steps[-1]
+        self.steps[-1] = Step(last.name, last.time_ns, last.pin, last.level, last.slew_ns,
+                              last.length_ns + length, last.levels)
+        self.time += length
+
     def end_ns(self) -> float:
         return self.time
 
@@ -115,11 +118,14 @@ def default_history(cell: BoostedCell = MUX2B) -> History:
     sel = cell.select
     h = History(cell, {sel: 1, cell.sides[0].data: 0, cell.sides[1].data: 0})
 
-    # data histories, on each side
+    # data histories, on each side; the first edge of side 1 starts from the operating point, that of
+    # side 0 after a long idle
     for level in (1, 0):
         h.ensure(sel, level)
         for other in cell.sides:
             h.ensure(other.data, 0)
+        if h.steps:
+            h.wait(LONG_NS)
         d = cell.side(level).data.lower()
         pin = cell.side(level).data
         h.change(pin, 1, f"{d}_rise_settled")
@@ -140,20 +146,22 @@ def default_history(cell: BoostedCell = MUX2B) -> History:
             h.change(sel, level, f"{sel.lower()}_{sense}_new_{'high' if new else 'low'}"
                      f"_other_{'high' if (d0, d1)[1 - level] else 'low'}")
 
-    # data edges just after select edges: the pass gate has only been charged through the Isolator
+    # data edges just after select edges: the pass gate has only been charged through the Isolator.
+    # The other input sits at the data's old level (the select edge moves nothing) or at its new one
+    # (the select edge moves X and the data edge moves it back).
     for after in AFTER_SELECT_NS:
         for level in (1, 0):
             for data_level in (1, 0):
-                side = cell.side(level)
-                pre = 1 - data_level
-                h.ensure(sel, 1 - level)
-                for other in cell.sides:
-                    h.ensure(other.data, pre)
-                h.change(sel, level, length=after)
-                tag = f"{after:g}".replace(".", "p")
-                h.change(side.data, data_level,
-                         f"{side.data.lower()}_{'rise' if data_level else 'fall'}_{tag}ns_after_"
-                         f"{sel.lower()}_{'rise' if level else 'fall'}")
+                for other_level in (1 - data_level, data_level):
+                    side, other = cell.side(level), cell.side(1 - level)
+                    h.ensure(sel, 1 - level)
+                    h.ensure(side.data, 1 - data_level)
+                    h.ensure(other.data, other_level)
+                    h.change(sel, level, length=after)
+                    tag = f"{after:g}".replace(".", "p")
+                    h.change(side.data, data_level,
+                             f"{side.data.lower()}_{'rise' if data_level else 'fall'}_{tag}ns_after_"
+                             f"{sel.lower()}_{'rise' if level else 'fall'}_other_{'high' if other_level else 'low'}")
     return h
 
 
@@ -198,7 +206,10 @@ def deck(h: History, title: str) -> str:
     twin_ports = [p + TWIN_SUFFIX if p in data or p == cell.output else p for p in cell.ports]
     lines.append(f"{TWIN} {' '.join(twin_ports)} {cell.name}")
     lines.append(f"cl{TWIN_SUFFIX.lower()} {cell.output}{TWIN_SUFFIX} 0 {cell.load_ff:g}f")
+    # The oxide and peak figures hang on the fast second bootstrap: at the default tolerances they come
+    # out up to 40 mV high. These agree within 1 mV with a 20 ps maximum step (reports/mux2b-study.md).
     lines += [
+        ".option reltol=1e-5 trtol=1",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -109,9 +109,11 @@ CIRCUITS = {
 DOUBLED = ("chosen", "wide-pass")     # circuits run again with the non-coupling capacitance doubled
 
 
-def subckt(circuit: str, extra_gate_ff: float = 0.0) -> str:
+def subckt(circuit: str, extra_gate_ff: float = 0.0, wiring: bool = True) -> str:
     lines = CIRCUITS[circuit][1](_devices(CDL.read_text()))
     lines = ["X" + line for line in lines]
+    if not wiring:
+        return "\n".join([".subckt elMUX2B_1 A0 A1 S VGND VNB VPB VPWR X"] + lines + [".ends"])
     caps = dict(WIRING_FF)
     caps["G0"] += extra_gate_ff
     caps["G1"] += extra_gate_ff
@@ -137,11 +139,14 @@ def run_deck(folder: Path, text: str) -> str:
 
 
 # ---------------------------------------------------------------- histories
-def history_run(out: Path, circuit: str, corner: Corner, extra_gate_ff: float, tag: str):
+def history_run(out: Path, circuit: str, corner: Corner, extra_gate_ff: float, tag: str,
+                wiring: bool = True, max_step: str = ""):
     h = default_history(MUX2B)
     body = deck(h, "").splitlines()[1:]
+    if max_step:
+        body = [re.sub(r"^(tran \S+ \S+ 0) \S+$", rf"\1 {max_step}", line) for line in body]
     text = "\n".join(header(corner, f"study {circuit} {tag} {corner.name}")
-                     + [subckt(circuit, extra_gate_ff)] + body) + "\n"
+                     + [subckt(circuit, extra_gate_ff, wiring)] + body) + "\n"
     folder = out / f"{circuit}.{tag}.{corner.name}"
     run_deck(folder, text)
     waves = boost.read_waves(folder / "boost_wave.dat", MUX2B.probes())
@@ -281,7 +286,7 @@ def _passes(fig) -> list[str]:
     return misses
 
 
-def report(results: dict, caps: dict, hand: dict, isolator: dict, trial: str, run_name: str) -> str:
+def report(results: dict, caps: dict, hand: dict, isolator: dict, converged, trial: str, run_name: str) -> str:
     chosen = {c.name: results[("chosen", "estimate", c.name)] for c in CORNERS}
     doubled = {c.name: results[("chosen", "doubled", c.name)] for c in CORNERS}
     thesis = {c.name: results[("thesis", "estimate", c.name)] for c in CORNERS}
@@ -345,6 +350,8 @@ def report(results: dict, caps: dict, hand: dict, isolator: dict, trial: str, ru
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for (circuit, tag, corner), fig in results.items():
+        if circuit == "bare":
+            continue
         words = CIRCUITS[circuit][0] + ("" if tag == "estimate" else ", pass-gate non-coupling C doubled")
         misses = _passes(fig)
         lines.append(f"| {words} | {corner} | {fig.boost_v:.3f} | {fig.floor_v:.3f} | {fig.peak_v:.3f} | "
@@ -365,12 +372,40 @@ def report(results: dict, caps: dict, hand: dict, isolator: dict, trial: str, ru
         f"{ss} is {chosen[ss].peak_below_ceiling_v:.3f} V, because VP comes from that same early history "
         "while the peak comes from a settled one. These stay listed misses in signoff/pending. The layout "
         "step must keep the pass gate's own capacitance small.",
+    ]
+    bare = {c.name: results[("bare", "bench", c.name)] for c in CORNERS}
+    lines += [
+        "",
+        "## What signoff judges: the bare schematic",
+        "",
+        "signoff runs mux2b_boost on the schematic as it stands, with its junctions and no wiring, "
+        "until the layout lands. The same deck gives here:",
+        "",
+        "| corner | least boost (V) | floor (V) | peak (V) | above floor (V) | below ceiling (V) | oxide (V) | "
+        "swing (%) | settle (% VDD) | rising edges measured / found the Trimmer on |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for c in CORNERS:
+        f = bare[c.name]
+        lines.append(f"| {c.name} | {f.boost_v:.3f} | {f.floor_v:.3f} | {f.peak_v:.3f} | {f.peak_above_floor_v:.3f} | "
+                     f"{f.peak_below_ceiling_v:.3f} | {f.max_oxide_v:.3f} | {f.restorer_swing_pct:.1f} | "
+                     f"{f.settle_error_pct:.1f} | {f.boost_edges} / {f.trimmer_on_edges} |")
+    t = bare[tt]
+    lines += [
+        "",
+        "The figures hang on the fast second bootstrap, so the deck tightens ngspice's tolerances "
+        "(reltol 1e-5, trtol 1) at its 100 ps largest step. The same run at a 20 ps largest step, at "
+        f"{tt}, differs by {abs(converged.max_oxide_v - t.max_oxide_v) * 1000:.1f} mV in the oxide figure, "
+        f"{abs(converged.peak_v - t.peak_v) * 1000:.1f} mV in the peak and "
+        f"{abs(converged.boost_v - t.boost_v) * 1000:.1f} mV in the boost. At the default tolerances the "
+        "oxide figure came out about 40 mV high.",
         "",
         "## The chosen circuit, step by step",
         "",
         "Settled levels at the end of each step (M, R), the selected pass gate at the start of a data "
         "edge and its peak, the boost, and the delay from the changed input to X (50 % to 50 %). "
-        "Unnamed steps set up the next case; their figures count in the least and worst all the same.",
+        "Unnamed steps set up the next case; their figures count in the least and worst all the same. "
+        "A rising edge that found the Trimmer on has a peak and no boost.",
         "",
         "| step | corner | M (V) | R (V) | gate before (V) | peak (V) | boost (V) | delay (ps) |",
         "|---|---|---|---|---|---|---|---|",
@@ -396,6 +431,15 @@ def report(results: dict, caps: dict, hand: dict, isolator: dict, trial: str, ru
         settled = _step(chosen[c], "a1_rise_settled").delay_ps
         worst = max(named, key=lambda s: s.delay_ps)
         spread[c] = (settled, worst.step.name, worst.delay_ps)
+    slower = []
+    for c in (tt, ss):
+        for sense, reference in (("rise", "a1_rise_settled"), ("fall", "a1_fall_after_long_high")):
+            base = _step(chosen[c], reference).delay_ps
+            for s in chosen[c].steps:
+                name = s.step.name
+                if (s.delay_ps and name.startswith(f"a1_{sense}") and "slow" not in name
+                        and s.delay_ps - base > max(0.05 * base, 2.0)):
+                    slower.append((c, name, s.delay_ps, reference, base))
     lines += [
         "",
         "## Delay and size beside sky130_fd_sc_hd__mux2_1",
@@ -416,7 +460,14 @@ def report(results: dict, caps: dict, hand: dict, isolator: dict, trial: str, ru
         f"is {spread[tt][2]:.1f} ps ({spread[tt][1]}) and {spread[ss][2]:.1f} ps ({spread[ss][1]}), "
         f"{(spread[tt][2] / spread[tt][0] - 1) * 100:.0f} % and {(spread[ss][2] / spread[ss][0] - 1) * 100:.0f} % "
         "slower. That is past the arcs tolerance of 5 % or 2 ps, so Liberty's settled start understates "
-        "a data edge that closely follows a select edge. It is a listed miss for the circuit.",
+        "a data edge that closely follows a select edge. It is a listed miss for the circuit. Every A1 "
+        "history that is slower than its settled start (the rise from the operating point, the fall after "
+        "a 1 us high hold) by more than 5 % and 2 ps:",
+        "",
+        "| corner | history | delay (ps) | settled start (ps) | slower by |",
+        "|---|---|---|---|---|",
+    ] + [f"| {c} | {name} | {d:.1f} | {base:.1f} ({ref}) | {(d / base - 1) * 100:.0f} % |"
+         for c, name, d, ref, base in slower] + [
         "",
         "Size: 14 devices, 7 in each row; the kit's mux2_1 has 12 in 9 sites "
         f"({KIT_MUX2_1['area_um2']} um2 at 2.72 um). The trial solve below gives elgen's answer for the "
@@ -480,19 +531,23 @@ def main(argv: list[str]) -> int:
             for c in CORNERS:
                 extra = doubled_ff[(circuit, c.name)]
                 jobs[(circuit, "doubled", c.name)] = pool.submit(history_run, args.out, circuit, c, extra, "doubled")
+        for c in CORNERS:
+            jobs[("bare", "bench", c.name)] = pool.submit(history_run, args.out, "chosen", c, 0.0, "bare", False)
+        fine = pool.submit(history_run, args.out, "chosen", CORNERS[0], 0.0, "bare-20p", False, "20p")
         iso = {(c.name, a): pool.submit(isolator_alone, args.out, c, a) for c in CORNERS for a in (0.1, 0.3, 1.0)}
         results = {key: job.result() for key, job in jobs.items()}
+        converged = fine.result()
         isolator_levels = {key: job.result() for key, job in iso.items()}
 
     isolator = {}
     for (corner, after), alone in isolator_levels.items():
         fig = results[("chosen", "estimate", corner)]
         tag = f"{after:g}".replace(".", "p")
-        step = next(s for s in fig.steps if s.step.name == f"a1_rise_{tag}ns_after_s_rise")
+        step = next(s for s in fig.steps if s.step.name == f"a1_rise_{tag}ns_after_s_rise_other_low")
         isolator[(corner, after)] = (alone, step.pre_gate_v)
     hand = {c.name: boost_hand_check(args.out, c) for c in CORNERS}
     trial = args.trial.read_text().strip() if args.trial else "Not run with this report."
-    text = report(results, caps, hand, isolator, trial, args.run)
+    text = report(results, caps, hand, isolator, converged, trial, args.run)
     if args.report:
         args.report.write_text(text)
     else:

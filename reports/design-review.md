@@ -8,7 +8,7 @@ it and an empty HOME, on 2026-12-19 (this machine: 8 cores, pinned to 2).
 | id | finding, short | shown by | state |
 |---|---|---|---|
 | DR1 | elMUX2B_1 with A1 = 1 held and S rising may stop below the restorer's threshold | the select-edge study at tt and ss (`make study`, reports/mux2b-study.md): the thesis circuit fails it, the pfet halves MQ0 and MQ1 mend it; signoff logic on elMUX2B_1 and elXOR2_1 after their layouts | met on the schematic; logic open until build order 5 |
-| DR2 | the boosted gate node has memory; Liberty vs signoff's settled start | mux2b_boost's history cases (study: 0.1 ns after a select edge the A1 rise is 35 % slower at tt, 32 % at ss); signoff arcs on elMUX2B_1 | open: `plan:figure:mux2b-history-delay`; arcs at build order 5 |
+| DR2 | the boosted gate node has memory; Liberty vs signoff's settled start | mux2b_boost's history cases (study: 0.1 ns after a select edge the A1 rise is 30 % slower at tt, 29 % at ss); signoff arcs on elMUX2B_1 | open: `plan:figure:mux2b-history-delay`; arcs at build order 5 |
 | DR3 | the central block names cells not drawn yet (MIN_BUF, FILL_CELLS) | `flow/block.sh`: no buffering or repair, gaps filled with elTAPVPWRVGND_1 (one site, so every gap fills); signoff `routed` in both sets | shown for the elINV_1 block; the block with every central cell is build order 7 |
 | DR4 | one limits file and one Liberty for both sets | `signoff/elbrix.toml` (`name = "elbrix-$set"`, includes `spec/elbrix.limits.toml`, `spec/$set.limits.toml`, `signoff/cells-$set.toml`), a Liberty per set (`build/lib/central`, `views/lib`); `make check` runs `-D set=central` and `-D set=full` | shown: in the 2-core run, central ends SIGNOFF OPEN with only the mux2b rows open, full with the mux2k row too |
 | DR5 | a build that writes into views/ compares each view with itself | the build writes under `build/` only; `make views` copies; `[[rebuilt]]` in `signoff/cells-full.toml` compares `views/{mag,lef,lib,verilog}` with `build/` | shown: signoff rebuilt, 9 of 9 items, in every CI run |
