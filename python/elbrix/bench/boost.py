@@ -184,20 +184,19 @@ def figures(cell: BoostedCell, history: History, waves: Waves, vdd: float) -> Fi
 
         if step.pin == side.data:
             fig.pre_gate_v = waves.at(gate, t0)
+        if step.pin == side.data and step.level == 1:
+            fig.peak_v = max(waves[gate][i] for i in waves.span(t0, t1))
             trimmer_pre = waves.at(restorer, t0)
-            if step.level == 1:
-                fig.peak_v = max(waves[gate][i] for i in waves.span(t0, t1))
-            if step.level == 1 and trimmer_pre < (1 - TRIMMER_ON_SHARE) * vdd:
-                fig.trimmer_on = True
-            elif step.level == 1:
-                t_on = waves.crossing(restorer, trimmer_pre - TRIMMER_ON_SHARE * vdd, t0, t1) or t1
-                twin = f"{TWIN}.{side.gate}"
-                twin_pre = waves.at(twin, t0)
-                rises = [(waves[gate][i] - fig.pre_gate_v) - (waves[twin][i] - twin_pre)
-                         for i in waves.span(t0, t_on)]
-                rises.append((waves.at(gate, t_on) - fig.pre_gate_v) - (waves.at(twin, t_on) - twin_pre))
-                fig.boost_v = max(rises)
-                fig.window_end_s = t_on
+            fig.trimmer_on = trimmer_pre < (1 - TRIMMER_ON_SHARE) * vdd
+        if fig.peak_v is not None and not fig.trimmer_on:
+            t_on = waves.crossing(restorer, trimmer_pre - TRIMMER_ON_SHARE * vdd, t0, t1) or t1
+            twin = f"{TWIN}.{side.gate}"
+            twin_pre = waves.at(twin, t0)
+            rises = [(waves[gate][i] - fig.pre_gate_v) - (waves[twin][i] - twin_pre)
+                     for i in waves.span(t0, t_on)]
+            rises.append((waves.at(gate, t_on) - fig.pre_gate_v) - (waves.at(twin, t_on) - twin_pre))
+            fig.boost_v = max(rises)
+            fig.window_end_s = t_on
 
         out_before, out_after = _expected(cell, previous), _expected(cell, step.levels)
         if out_before != out_after:
