@@ -72,7 +72,9 @@ peer on copies of the cells and problems. Five findings, each with the failing c
        inside clusters (allowed by architecture section 3 for large cells), adds the chain bound and a
        per-cell deterministic limit for the peer, and first checks one hand-placed layout against the
        problem as a fixed assignment.
-     - open: build order 5; named in the closing note of this issue
+     - open: build order 5. The chosen 14-device schematic: z3 gave no answer within its largest
+       rlimit count (4,294,967,295, 53 min), and CP-SAT refutes every width up to 13 sites
+       (``reports/mux2b-study.md``, trial solve)
    * - G2
      - The access point ignores OpenROAD's met1 exit stub: S at (1.15, 1.87) with pads of M and R
        on the tracks beside it and G0's wire on the row below is counted although every stub is

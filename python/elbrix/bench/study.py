@@ -2,10 +2,11 @@
 
 python -m elbrix.bench.study [--jobs N] [--out build/study] [--report reports/mux2b-study.md]
 
-Every circuit runs the mux2b_boost histories at tt and ss, with a wiring estimate on each inner net,
-and the chosen circuit once more with each pass gate's non-coupling capacitance doubled. The two hand
-checks are small decks of their own: the gate node's capacitances from an AC run, and the Isolator
-alone charging a pass gate after a select edge.
+Every circuit runs the mux2b_boost histories at tt and ss, with a wiring estimate on each inner net;
+the chosen circuit runs once more with each pass gate's non-coupling capacitance doubled, and once
+bare, as signoff sees it, at two largest time steps. The hand checks are small decks of their own:
+charge sharing over the boost window from small-signal coupling shares, the gate node's capacitance
+from an AC run, and the Isolator alone charging a pass gate after a select edge.
 """
 
 from __future__ import annotations
@@ -21,7 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import boost
-from .histories import MUX2B, TWIN, default_history, deck
+from .histories import MUX2B, default_history, deck
 
 ROOT = Path(__file__).resolve().parents[3]
 CDL = ROOT / "cells" / "elMUX2B_1" / "elMUX2B_1.cdl"
@@ -220,11 +221,10 @@ def boost_hand_check(out: Path, corner: Corner, step_name: str = "a1_rise_settle
             "start": start, "end": end, "estimate_v": estimate, "bench_v": step.boost_v}
 
 
-def isolator_alone(out: Path, corner: Corner, after_ns: float) -> float:
+def isolator_alone(out: Path, corner: Corner, after_ns: float, cap: float) -> float:
     """The Isolator alone (nfet 0.42/0.15, gate at VPWR) charging the pass gate's total capacitance
-    from a select edge: the gate level after_ns past the start of the select ramp, where the bench's
-    data edge starts."""
-    cap = gate_capacitance_cache[corner.name]["total_ff"]
+    (cap, fF) from a select edge: the gate level after_ns past the start of the select ramp, where the
+    bench's data edge starts."""
     ramp = 0.05 / 0.6
     text = "\n".join(header(corner, f"isolator alone {corner.name}") + [
         "vpwr VPWR 0 {vdd}",
@@ -236,9 +236,6 @@ def isolator_alone(out: Path, corner: Corner, after_ns: float) -> float:
         f"meas tran g find v(g1) at={1 + after_ns:.4f}n",
         'echo "@g=$&g"', ".endc", ".end"]) + "\n"
     return _echo(run_deck(out / f"isolator.{corner.name}.{after_ns:g}", text), "g")
-
-
-gate_capacitance_cache: dict = {}
 
 
 def _echo(text: str, name: str) -> float:
@@ -319,7 +316,7 @@ def report(results: dict, caps: dict, hand: dict, isolator: dict, converged, tri
         "",
         "## What the study decided",
         "",
-        "- **The thesis's connection fails every select edge whose new data is already high (DR1).** "
+        "- **The thesis's connection fails the select edges whose new data is already high (DR1).** "
         f"With S rising and A1 = 1, the thesis circuit leaves M at {dr1[tt].node_v:.2f} V ({tt}) and "
         f"{dr1[ss].node_v:.2f} V ({ss}) and X at {dr1[tt].output_error_pct:.0f} % of VDD from its rail: "
         "the pass gate reaches only VDD-VP through the Isolator, and the Trimmer stays off because R never "
@@ -452,8 +449,8 @@ def report(results: dict, caps: dict, hand: dict, isolator: dict, converged, tri
         f"| A0 to X | {a_rise:.3f} / {a_fall:.3f} | {KIT_MUX2_1['a_to_x'][0]} / {KIT_MUX2_1['a_to_x'][1]} |",
         f"| S to X | {s_rise:.3f} / {s_fall:.3f} | {KIT_MUX2_1['s_to_x'][0]} / {KIT_MUX2_1['s_to_x'][1]} |",
         "",
-        "The schematic carries junctions and the wiring estimate, so layout will add little to the inner "
-        "nets. The kit's figures are from its Liberty.",
+        "The schematic carries junctions and the wiring estimate, not yet the layout's own wiring. The "
+        "kit's figures are from its Liberty.",
         "",
         "DR2, the gate node's memory: the A1 rise after a settled start takes "
         f"{spread[tt][0]:.1f} ps ({tt}) and {spread[ss][0]:.1f} ps ({ss}). The slowest A1 rise of any history "
@@ -469,9 +466,9 @@ def report(results: dict, caps: dict, hand: dict, isolator: dict, converged, tri
     ] + [f"| {c} | {name} | {d:.1f} | {base:.1f} ({ref}) | {(d / base - 1) * 100:.0f} % |"
          for c, name, d, ref, base in slower] + [
         "",
-        "Size: 14 devices, 7 in each row; the kit's mux2_1 has 12 in 9 sites "
-        f"({KIT_MUX2_1['area_um2']} um2 at 2.72 um). The trial solve below gives elgen's answer for the "
-        "elsite template (2.38 um).",
+        "Size: 14 devices, 7 in each row. The kit's mux2_1 has 12 devices in 9 sites "
+        f"({KIT_MUX2_1['area_um2']} um2 at 2.72 um). The trial solve below bounds the width on the elsite "
+        "template (2.38 um).",
     ]
     lines += ["", "## Hand checks", "",
               "The boost is checked against charge sharing. The share of a rise of A1 alone, and of M alone, "
@@ -521,7 +518,6 @@ def main(argv: list[str]) -> int:
     caps = {c.name: gate_capacitance(args.out, c) for c in CORNERS}
     doubled_ff = {(circuit, c.name): (caps[c.name] if circuit == "chosen" else gate_capacitance(args.out, c, circuit))["other_ff"]
                   for circuit in DOUBLED for c in CORNERS}
-    gate_capacitance_cache.update(caps)
     jobs = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         for circuit in CIRCUITS:
@@ -534,7 +530,8 @@ def main(argv: list[str]) -> int:
         for c in CORNERS:
             jobs[("bare", "bench", c.name)] = pool.submit(history_run, args.out, "chosen", c, 0.0, "bare", False)
         fine = pool.submit(history_run, args.out, "chosen", CORNERS[0], 0.0, "bare-20p", False, "20p")
-        iso = {(c.name, a): pool.submit(isolator_alone, args.out, c, a) for c in CORNERS for a in (0.1, 0.3, 1.0)}
+        iso = {(c.name, a): pool.submit(isolator_alone, args.out, c, a, caps[c.name]["total_ff"])
+               for c in CORNERS for a in (0.1, 0.3, 1.0)}
         results = {key: job.result() for key, job in jobs.items()}
         converged = fine.result()
         isolator_levels = {key: job.result() for key, job in iso.items()}
