@@ -118,14 +118,13 @@ signoff-full: signoff-central
 check: unit signoff-full
 
 # The select-edge study of elMUX2B_1 on its schematic (reports/mux2b-study.md), outside CI: about
-# 3 minutes on 8 cores. It takes the trial solve's summary from build/trial/elgen.txt when present.
+# 3 minutes on 8 cores. It quotes the record of the trial solve, reports/mux2b-trial.md.
 study: venv
 	$(VPY) -m elbrix.bench.study --jobs $(NUM_CORES) --out build/study --report reports/mux2b-study.md \
-	  --run "make study on $$(nproc) cores, $$(date -u +%Y-%m-%d)" \
-	  $$( [[ -f build/trial/elgen.txt ]] && echo --trial build/trial/elgen.txt )
+	  --run "make study on $$(nproc) cores, $$(date -u +%Y-%m-%d)" --trial reports/mux2b-trial.md
 
-# A trial solve of elMUX2B_1 through elgen at z3's largest rlimit count, outside CI: about 40 minutes
-# of one core. Not a gate; its outcome is input for the layout step.
+# A trial solve of elMUX2B_1 through elgen at z3's largest rlimit count, outside CI: about 50 minutes
+# of one core. Not a gate; its log (build/trial/elgen.txt) is recorded in reports/mux2b-trial.md.
 mux2b-trial: $(ELGEN)
 	rm -rf build/trial && mkdir -p build/trial/cells
 	cp -r cells/elMUX2B_1 build/trial/cells/

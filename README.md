@@ -30,8 +30,8 @@ table, `build/reports/generator.md`. `make views` copies the built views that ar
 
 Two runs stay outside CI. `make study` runs the select-edge study of elMUX2B_1 on its schematic
 (about 3 minutes on 8 cores) and writes `reports/mux2b-study.md`. `make mux2b-trial` is a trial solve
-of elMUX2B_1 through elgen at z3's largest rlimit count (about 40 minutes of one core), whose summary
-the next `make study` puts in the report.
+of elMUX2B_1 through elgen at z3's largest rlimit count (about 50 minutes of one core); its outcome
+is recorded in `reports/mux2b-trial.md`, which the study's report quotes.
 
 ## Sign-off
 
