@@ -22,7 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import boost
-from .histories import MUX2B, default_history, deck
+from .histories import MUX2B, SLEW_NS, default_history, deck, ramp_ns
 
 ROOT = Path(__file__).resolve().parents[3]
 CDL = ROOT / "cells" / "elMUX2B_1" / "elMUX2B_1.cdl"
@@ -42,6 +42,7 @@ CORNERS = (Corner("tt_025C_1v80", "tt", 1.8, 25), Corner("ss_100C_1v60", "ss", 1
 # per um of li1; the pass gates are short poly and li1 runs, M and R cross the cell.
 WIRING_FF = {"G0": 0.2, "G1": 0.2, "M": 0.4, "R": 0.4, "SB": 0.3}
 
+SUBCKT = ".subckt elMUX2B_1 A0 A1 S VGND VNB VPB VPWR X"
 KEEPER = "MK M R VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.63 ad=0.1176 as=0.1176 pd=1.4 ps=1.4"
 
 
@@ -114,12 +115,12 @@ def subckt(circuit: str, extra_gate_ff: float = 0.0, wiring: bool = True) -> str
     lines = CIRCUITS[circuit][1](_devices(CDL.read_text()))
     lines = ["X" + line for line in lines]
     if not wiring:
-        return "\n".join([".subckt elMUX2B_1 A0 A1 S VGND VNB VPB VPWR X"] + lines + [".ends"])
+        return "\n".join([SUBCKT] + lines + [".ends"])
     caps = dict(WIRING_FF)
     caps["G0"] += extra_gate_ff
     caps["G1"] += extra_gate_ff
     lines += [f"CW{net} {net} VGND {ff:.4f}f" for net, ff in caps.items()]
-    return "\n".join([".subckt elMUX2B_1 A0 A1 S VGND VNB VPB VPWR X"] + lines + [".ends"])
+    return "\n".join([SUBCKT] + lines + [".ends"])
 
 
 def header(corner: Corner, title: str) -> list[str]:
@@ -160,8 +161,7 @@ def gate_capacitance(out: Path, corner: Corner, circuit: str = "chosen", frequen
     operating point. Coupling: G1 left floating while A1 and M move together, as on a rising data
     edge; v(G1) is then coupling over total. Total: the AC current into G1, driven alone at that
     operating point."""
-    opened = subckt(circuit).replace(".subckt elMUX2B_1 A0 A1 S VGND VNB VPB VPWR X",
-                                      ".subckt elMUX2B_1 A0 A1 S VGND VNB VPB VPWR X G1 M")
+    opened = subckt(circuit).replace(SUBCKT, SUBCKT + " G1 M")
     bias = ["vpwr VPWR 0 {vdd}", "vgnd VGND 0 0", "vs S 0 {vdd}", "va0 A0 0 0",
             "xdut A0 A1 S VGND VGND VPWR VPWR X G1 M elMUX2B_1"]
     couple_deck = "\n".join(
@@ -187,8 +187,7 @@ def coupling_shares(out: Path, corner: Corner, gate: float, data: float, node: f
     """Small-signal share of a rise of A1 alone and of M alone that reaches the floating pass gate G1,
     at one operating point of a data edge: G1, A1 and M held at the given levels (G1 through 1 H, open
     at 1 GHz) and R at VDD, so the Trimmer is off as inside the boost window."""
-    opened = subckt("chosen").replace(".subckt elMUX2B_1 A0 A1 S VGND VNB VPB VPWR X",
-                                      ".subckt elMUX2B_1 A0 A1 S VGND VNB VPB VPWR X G1 M R")
+    opened = subckt("chosen").replace(SUBCKT, SUBCKT + " G1 M R")
     result = []
     for moving in ("A1", "M"):
         text = "\n".join(header(corner, f"coupling share of {moving} {corner.name} {tag}") + [opened] + [
@@ -203,13 +202,11 @@ def coupling_shares(out: Path, corner: Corner, gate: float, data: float, node: f
     return tuple(result)
 
 
-def boost_hand_check(out: Path, corner: Corner, step_name: str = "a1_rise_settled") -> dict:
+def boost_hand_check(out: Path, corner: Corner, fig: boost.Figures, step_name: str = "a1_rise_settled") -> dict:
     """Charge sharing over the chosen circuit's boost window on one settled rising edge of A1: the
     shares of A1 and M at the edge's start and at the window's end, averaged (trapezoid rule), times
     the swings of A1 and M inside the window."""
-    h = default_history(MUX2B)
     waves = boost.read_waves(out / f"chosen.estimate.{corner.name}" / "boost_wave.dat", MUX2B.probes())
-    fig = boost.figures(MUX2B, h, waves, corner.vdd)
     step = next(s for s in fig.steps if s.step.name == step_name)
     t0, t1 = step.step.time_ns * 1e-9, step.window_end_s
     a0, a1 = waves.at("A1", t0), waves.at("A1", t1)
@@ -225,7 +222,7 @@ def isolator_alone(out: Path, corner: Corner, after_ns: float, cap: float) -> fl
     """The Isolator alone (nfet 0.42/0.15, gate at VPWR) charging the pass gate's total capacitance
     (cap, fF) from a select edge: the gate level after_ns past the start of the select ramp, where the
     bench's data edge starts."""
-    ramp = 0.05 / 0.6
+    ramp = ramp_ns(SLEW_NS)
     text = "\n".join(header(corner, f"isolator alone {corner.name}") + [
         "vpwr VPWR 0 {vdd}",
         f"vs S 0 PWL(0 0 1n 0 {1 + ramp:.4f}n {{vdd}})",
@@ -515,9 +512,8 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--run", default="python -m elbrix.bench.study")
     args = parser.parse_args(argv)
 
-    caps = {c.name: gate_capacitance(args.out, c) for c in CORNERS}
-    doubled_ff = {(circuit, c.name): (caps[c.name] if circuit == "chosen" else gate_capacitance(args.out, c, circuit))["other_ff"]
-                  for circuit in DOUBLED for c in CORNERS}
+    gate_caps = {(circuit, c.name): gate_capacitance(args.out, c, circuit) for circuit in DOUBLED for c in CORNERS}
+    caps = {c.name: gate_caps[("chosen", c.name)] for c in CORNERS}
     jobs = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         for circuit in CIRCUITS:
@@ -525,7 +521,7 @@ def main(argv: list[str]) -> int:
                 jobs[(circuit, "estimate", c.name)] = pool.submit(history_run, args.out, circuit, c, 0.0, "estimate")
         for circuit in DOUBLED:
             for c in CORNERS:
-                extra = doubled_ff[(circuit, c.name)]
+                extra = gate_caps[(circuit, c.name)]["other_ff"]
                 jobs[(circuit, "doubled", c.name)] = pool.submit(history_run, args.out, circuit, c, extra, "doubled")
         for c in CORNERS:
             jobs[("bare", "bench", c.name)] = pool.submit(history_run, args.out, "chosen", c, 0.0, "bare", False)
@@ -542,7 +538,7 @@ def main(argv: list[str]) -> int:
         tag = f"{after:g}".replace(".", "p")
         step = next(s for s in fig.steps if s.step.name == f"a1_rise_{tag}ns_after_s_rise_other_low")
         isolator[(corner, after)] = (alone, step.pre_gate_v)
-    hand = {c.name: boost_hand_check(args.out, c) for c in CORNERS}
+    hand = {c.name: boost_hand_check(args.out, c, results[("chosen", "estimate", c.name)]) for c in CORNERS}
     trial = args.trial.read_text().strip() if args.trial else "Not run with this report."
     text = report(results, caps, hand, isolator, converged, trial, args.run)
     if args.report:
