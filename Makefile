@@ -22,7 +22,7 @@ RULES       := tech/elsite.toml
 # Each stage prints its time and keeps it in build/ci-stages.txt for the CI log's summary.
 stamp       = @mkdir -p build; echo "stage $(1): $$(( $$(date +%s) - $$t0 )) s" | tee -a build/ci-stages.txt
 
-.PHONY: all deps venv elgen cells extract char block views peer own-checks unit check signoff-central signoff-full study mux2b-trial clean
+.PHONY: all deps venv elgen cells extract char block views peer access access-cross-check access-baseline own-checks unit check signoff-central signoff-full study mux2b-trial clean
 all: cells extract char block
 
 deps:
@@ -93,11 +93,34 @@ peer: cells
 	  --run "make peer on $$(nproc) cores, $$(date -u +%Y-%m-%d)" $(CELLS)
 	$(call stamp,peer)
 
-# Own checks (architecture, section 7) that signoff does not make: the peer, and Magic's GDS of each
-# committed .mag equal to elgen's on drawn layers. The block's router count is checked inside flow/block.sh.
+# Pin access of the committed LEFs: each input pin's on-track points, the share with two or more
+# against signoff/pending, and the OpenROAD cross-check of every signal pin in R0 and MX.
+ACCESS_CASES := acc_blocked acc_dirs
+ACCESS_TECH  := build/platform/access/lef/sky130_fd_sc_hd.tlef
+access: venv access-cross-check
+	$(VPY) -m elbrix.access share $(CELLS)
+
+# No prerequisites: a planted scorer fault runs this target in signoff's copy of the project.
+access-cross-check:
+	flow/make_platform.sh build/platform/access > /dev/null
+	$(VPY) -m elbrix.access cross-check --tech-lef $(ACCESS_TECH) --out build/access/cells --jobs $(NUM_CORES) $(CELLS)
+	$(VPY) -m elbrix.access cross-check --tech-lef $(ACCESS_TECH) --out build/access/cases --jobs $(NUM_CORES) \
+	  --views tests/cases/access $(ACCESS_CASES)
+
+# The kit baseline (reports/access.md), outside CI: the 8 sky130_fd_sc_hd cells on unithd rows and every
+# Elbrix cell, scored and cross-checked.
+access-baseline: venv
+	flow/make_platform.sh build/platform/access > /dev/null
+	$(VPY) -m elbrix.access baseline --tech-lef $(ACCESS_TECH) --out build/access/baseline --jobs $(NUM_CORES) \
+	  --report reports/access.md --run "make access-baseline on $$(nproc) cores, $$(date -u +%Y-%m-%d)" $(CELLS)
+
+# Own checks (architecture, section 7) that signoff does not make: the peer, Magic's GDS of each
+# committed .mag equal to elgen's on drawn layers, and pin access. The block's router count is
+# checked inside flow/block.sh.
 own-checks: cells peer
 	t0=$$(date +%s)
 	$(VPY) -m elbrix.views.drawn_equal $(CELLS)
+	$(MAKE) --no-print-directory access
 	$(call stamp,own checks)
 
 unit: $(ELGEN)

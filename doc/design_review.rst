@@ -1,50 +1,239 @@
-Design review: cases from the second review of the plan
-=======================================================
+=============
+Design review
+=============
 
-The second review read the plan and the specification; nothing was simulated there. Each case is
-entered here in the project's words, with what the project did about it. A case for a part that is
-not built yet has its rule in that part's description and a row in ``signoff/pending``.
+The plan was reviewed in three rounds. Findings DR1 to DR15 come from the first, held before any
+issue was filed, which read the plan three times, each time hunting one kind of failure. DR16 to
+DR18 come from a second reading of the plan and the specification, with nothing simulated. DR19 to
+DR23 come from one reviewer who read the plan after those fixes, together with the first two work
+items (the boosted mux on the schematic and the access scorer). Every fix is in the plan or in its
+work item. Later changes get the same review, and their findings follow in their own sections.
 
-1. Boost counted with the Trimmer's pull-up
--------------------------------------------
+The plan's review
+=================
 
-*Holds for the plan.* In the boosted mux the Trimmer (a PMOS from the pass-transistor gate to VDD,
-gated by the restorer output) restores the gate to VDD once the high level has propagated
-(*FPGA Interconnection Networks with Capacitive Boosting in Strong and Weak Inversion*, Section 3.2).
-A bench that takes "rise of the gate above its level before the edge" over the whole edge counts
-that restoration as boost: with almost no coupling (0.05 V) the rise reads about 0.7 V and
-mux2b_boost, mux2b_peak_floor and mux2b_peak_ceiling all pass.
+A finding whose part is not built yet has its rule in that part's description and its row in
+``signoff/pending``. The severity is high where a cell or check fails or a fault goes undetected,
+medium where a figure is wrong or a budget breaks, and low otherwise.
 
-*Rule:* the boost is measured in a window that ends when the Trimmer's gate has fallen by 10 % of
-VDD, and the least over all histories is reported (``benches/README.md``, mux2b_boost).
-*State:* built (DR16 in the table of the select-edge study below).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 24 16
 
-2. XOR-gated ring oscillator that neither stops nor restarts cleanly
---------------------------------------------------------------------
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - DR1
+     - elMUX2B_1 with A1 = 1 held and S rising stops below the restorer's threshold, and elXOR2_1
+       does the same on B.
+     - high
+     - pfet halves MQ0 and MQ1 beside the pass transistors (the select-edge study below).
+     - ``make study`` at tt and ss (``reports/mux2b-study.md``), then signoff logic on elMUX2B_1 and
+       elXOR2_1 after their layouts
+     - partly met (schematic), open: ``elbrix:logic:elMUX2B_1/*`` (build order 5),
+       ``plan:cell:elXOR2_1`` (build order 6)
+   * - DR2
+     - The boosted gate node has memory, so a data edge soon after a select edge is slower than
+       Liberty's settled start.
+     - medium
+     - None in the circuit yet. Liberty holds the start that signoff's arcs re-simulate, and each
+       slower history is a listed miss.
+     - mux2b_boost's history cases in ``make study`` (below) and signoff arcs on elMUX2B_1
+     - open: ``plan:figure:mux2b-history-delay``, ``elbrix:arcs:elMUX2B_1/*`` (build order 5)
+   * - DR3
+     - The central block names elBUF_4 and elFILL_1, which are not drawn yet.
+     - high
+     - ``flow/block.sh`` has no buffering or repair and fills every gap with the one-site
+       elTAPVPWRVGND_1.
+     - signoff ``routed`` on the central block in both sets
+     - partly met (today's block of elINV_1 chains and one elCONB_1), open:
+       ``plan:structure:central-block`` (build order 7)
+   * - DR4
+     - One limits file and one Liberty for both sets make the central run fail forever.
+     - high
+     - ``signoff/elbrix.toml`` has ``name = "elbrix-$set"`` and includes ``spec/elbrix.limits.toml``,
+       ``spec/$set.limits.toml`` and ``signoff/cells-$set.toml``. Each set has its own Liberty
+       (``build/lib/central``, ``views/lib``).
+     - ``make check`` with ``-D set=central`` and ``-D set=full``, where in the 2-core run the central
+       set ended SIGNOFF OPEN with only the mux2b rows open and the full set with the mux2k row too
+     - met
+   * - DR5
+     - A build that writes into ``views/`` compares each view with itself.
+     - high
+     - The build writes under ``build/`` only, and ``make views`` copies.
+     - signoff ``rebuilt`` compares ``views/{mag,lef,lib,verilog}`` with ``build/``
+       (``signoff/cells-full.toml``), 9 of 9 items in every CI run
+     - met
+   * - DR6
+     - OpenROAD's pin access skips pins with no net, so a lone cell gives no access points.
+     - high
+     - Each signal pin of a lone instance gets its own net to a block port.
+     - ``make access-baseline`` (``reports/access.md``): OpenROAD gives kit inv_1 16 points on A and
+       70 on Y once each pin has a net, none of them on the track grid, and the scorer gives 0 and 0;
+       ``make access`` then agrees on every Elbrix pin in R0 and MX
+     - met
+   * - DR7
+     - Capping both counts at OpenROAD's default of 3 hides the planted scorer fault.
+     - high
+     - ``pin_access -min_access_points`` is set above any pin's possible count, and the counts are compared uncapped.
+     - ``-min_access_points 1000``; ``tests/faults/scorer_counts_blocked.patch`` makes the
+       cross-check fail on ``acc_blocked`` (A 3 against 2, E 2 against 1), run in a copy of the
+       project and by signoff's ``faults`` check; the library's pins have no blocked pad, so the
+       fault does not show there
+     - met on the tests/cases cell
+   * - DR8
+     - The dropped-spacing fault may never fail drc.
+     - high
+     - ``tests/faults/drop_spacing.patch`` drops poly.2 between poly lines one column apart. Its
+       ``[[fault]]`` in ``signoff/cells-central.toml`` writes only elCONB_1, where the rule binds,
+       into ``views/mag`` of the copy (``tests/faults/build_one_cell.sh``).
+     - ctest ``gen_drop_spacing`` (elCONB_1 takes 3 sites without the rule, 4 with it), and
+       ``signoff run signoff/elbrix.toml -D set=central`` on 2026-12-19 (8 cores), where drc caught
+       drop_spacing, faults 1 of 1
+     - partly met (signoff does not count the fault while elMUX2B_1's drc item is open), open:
+       ``elbrix-central:faults:drop_spacing``
+   * - DR9
+     - Characterisation at a naive script's rate takes hours.
+     - medium
+     - ``python -m elbrix.char run`` starts one ngspice process per cell, arc and corner, sweeps the
+       grid inside the deck and uses an adaptive step.
+     - the 2-core run (below)
+     - met
+   * - DR10
+     - A four-level optimum proved three times is out of reach for large cells.
+     - medium
+     - Three levels (width, least access, sum) with routing as feasibility, solved level by level,
+       re-proved, and proved again by the CP-SAT peer. Large cells may fix the order inside
+       clusters.
+     - ``make peer`` (``reports/generator.md``, below)
+     - partly met (general model), open: ``plan:cell:elMUX2B_1`` (G1)
+   * - DR11
+     - Five of the eight build steps are several issues each, and none fits three hours.
+     - low
+     - About twenty issues, one cell or one tool each.
+     - each issue's closing note gives its flow-run times
+     - open: ongoing to the last issue, no pending row
+   * - DR12
+     - The CI budget was scaled from 8 cores.
+     - medium
+     - Stage budgets in core-minutes, at most 100 in all, checked under ``taskset -c 0,1``.
+     - stage times in the CI log and in the 2-core run (below)
+     - partly met (about 9 of 100 core-minutes), open: the unit tests take about 7.5 core-minutes
+       against their 4, no pending row
+   * - DR13
+     - The own checks do not read ``signoff/pending``, so a missing or stale row passes.
+     - high
+     - An own check with an unmet figure fails unless its row is listed, and fails on a row under which nothing is unmet.
+     - ``tests/access/test_share.py``: unmet without a row and met with a row fail, 9 of 10 pins
+       is met and 8 of 9 is not; ``make access`` gives 1 of 1 input pins at two or more, and the
+       row ``plan:figure:access-90pct`` is removed
+     - met for the access figure
+   * - DR14
+     - The scorer takes elsite's access rows and misses the row at 2.21 um on the kit's 2.72 um cells.
+     - medium
+     - The scorer takes rows and tracks from the library's own site, tracks and rails.
+     - ``make access-baseline``: the kit's tracks come from the platform's ``make_tracks.tcl``
+       (eight met1 tracks on a 2.72 um row, 2.21 included) and its cells agree with OpenROAD on all
+       46 pin results, inv_1 and mux2_1 among them
+     - met
+   * - DR15
+     - Datasheets need the sign-off's results, so a clean clone fails or shows stale figures.
+     - medium
+     - Datasheets are generated after the full sign-off from its spec values and the Liberty, name
+       that run and are committed. CI regenerates them under ``build/``.
+     - CI's datasheet step after sign-off
+     - open: ``plan:figure:datasheets`` (build order 17)
+   * - DR16
+     - The Trimmer's pull-up to VDD reads as boost, so 0.05 V of coupling reads 0.7 V and the boost
+       and peak rows pass.
+     - high
+     - The boost window ends when R, the Trimmer's gate, has fallen by 10 % of VDD
+       (``benches/README.md``).
+     - ``tests/bench/test_boost.py``, and mux2b_boost on the schematic (below) and after extraction
+     - partly met (schematic), open: ``elbrix:spec:mux2b_boost`` (build order 5)
+   * - DR17
+     - An XOR-gated ring oscillator does not stop and can restart at three times its frequency,
+       while every signoff check passes.
+     - high
+     - The ring stops through an elMUX2B_1 that selects an elCONB_1 constant for longer than one lap,
+       and the XOR's select stays inverting (``structures/README.md``).
+     - the ring's bench: disable mid-lap, wait, re-enable, period 2T
+     - open: ``plan:case:ring-restart-one-edge`` (build order 14)
+   * - DR18
+     - A swing taken as maximum minus minimum hides a select edge that leaves the restorer output at
+       0.15 V.
+     - high
+     - The swing is the lowest settled high less the highest settled low over every history
+       (``benches/README.md``).
+     - ``tests/bench/test_boost.py``, mux2b_boost on the schematic (below) and mux2k_keeper
+     - partly met (mux2b_boost), open: ``plan:case:swing-over-histories`` (build order 8)
+   * - DR19
+     - The floor VDD-VP exists only just after a select edge, so later histories miss the weakest
+       boost and the slowest delay.
+     - high
+     - Data edges 0.1, 0.3 and 1 ns after each select edge, in both senses, and VP from the lowest
+       level before an edge. The floor's hand check is a transient.
+     - mux2b_boost's histories and the Isolator-alone transient in ``make study`` (below)
+     - open: ``plan:figure:mux2b-boost-doubled-c``,
+       ``elbrix:spec:mux2b_peak_ceiling/schematic``
+   * - DR20
+     - The schematic has about half the gate node's capacitance.
+     - high
+     - Every CDL device carries ad, as, pd and ps, and a circuit must pass with the gate node's
+       non-coupling capacitance doubled.
+     - ``make study`` at doubled capacitance (below) and mux2b_boost after extraction
+     - open: ``plan:figure:mux2b-boost-doubled-c``
+   * - DR21
+     - The scorer's access point is not OpenROAD's, which also needs a clean met1 exit stub.
+     - high
+     - One definition of an access point in the rule table, read by elgen's objective and the scorer.
+     - ``make access``: ``acc_blocked`` pin B at (1.61, 1.19) has a clean pad and every stub
+       blocked, and both sides leave it out; elgen's objective reads ``[access]`` (problem format 2,
+       ``pads`` and ``stubs``) and elINV_1 and elCONB_1 were solved again
+     - met
+   * - DR22
+     - elXOR2_1 has the boosted gates but no swing, boost or oxide bench, and logic passes an output
+       at 0.15 V.
+     - high
+     - Every boosted cell runs the histories, with the project's own rows as it lands.
+     - the bench on elXOR2_1 in its issue
+     - open: ``plan:cell:elXOR2_1`` (build order 6)
+   * - DR23
+     - The oxide row's 1.95 V equals the supply at ff_n40C_1v95, and the Trimmer's second bootstrap
+       leaves the gate above it.
+     - high
+     - Before ff enters, the row is restated against the corner's supply or held to tt and ss with
+       the reason.
+     - the ff issue
+     - open: ``plan:corner:ff_n40C_1v95`` (build order 18)
 
-*Holds for the plan.* An XOR in the loop used as enable adds an edge when its other input toggles;
-the loop becomes non-inverting with two edges in flight, keeps toggling with period T, and a
-re-enable before the edges merge launches a third, so the counter reads 3x the true frequency.
-No check of sign-off (DRC, LVS, routing, spec rows) would see it.
+The 2-core run is ``taskset -c 0,1 bash .ci/run`` on a clean clone of 286b7a6 with ``shared/``
+beside it and an empty HOME, on 2026-12-19 (an 8-core machine pinned to 2 cores). It took 7 min
+10 s, about 9 core-minutes in all. Characterisation made 8 ngspice runs for 3 cells at 2 corners,
+7.3 s per run (the longest 13.7 s, 208 cases), 30.0 s wall on 2 workers.
 
-*Rule:* the ring stops through an elMUX2B_1 that selects an elCONB_1 constant for longer than one
-lap, and the XOR's select stays at the inverting polarity (``structures/README.md``).
-*State:* not built yet; ``signoff/pending`` row ``plan:case:ring-restart-one-edge``.
+=========================  ==========
+stage                      time (s)
+=========================  ==========
+elgen build                25
+unit tests                 225
+extraction                 4
+characterisation           31
+central block              2
+peer                       19
+own checks                 1
+signoff, central set       68
+signoff, full set          18
+=========================  ==========
 
-3. Swing taken from a good edge, hiding a degraded one
-------------------------------------------------------
-
-*Holds for the plan.* A swing defined as the run's maximum minus its minimum takes its low level
-from a boosted data edge and hides a select edge after which the output settles short of the rail
-(at ss, S rising with A1 = 1: the mux node stops near a threshold below VDD and the restorer output
-settles at about 0.15 V with static current). The logic check can still pass through the output
-inverter.
-
-*Rule:* the swing is the lowest settled high minus the highest settled low over every history,
-select edges, slow data edges and a long high hold included (``benches/README.md``, mux2b_boost and
-mux2k_keeper).
-*State:* built for mux2b_boost (DR18 below); mux2k_keeper is not built yet, ``signoff/pending`` row
-``plan:case:swing-over-histories``.
+``make peer`` on 8 cores, 2026-12-19 (``reports/generator.md``), gives the general model's effort.
+elINV_1 takes 15,019,089 rlimit for the solve and the re-proof (4.6 s, CP-SAT 11.7 s), elCONB_1
+23,197,048 (9.5 s, CP-SAT 6.2 s) and elTAPVPWRVGND_1 2,144 (0.02 s). Large cells are not shown yet.
+A 12-device elMUX2B_1 draft found no layout in 30 core-minutes (G1 below), and its issue fixes the
+order inside clusters.
 
 Review of the generator's general model
 =======================================
@@ -80,9 +269,9 @@ peer on copies of the cells and problems. Five findings, each with the failing c
        on the tracks beside it and G0's wire on the row below is counted although every stub is
        blocked.
      - medium
-     - The access point is redefined as OpenROAD decides it, stubs included, in the access
-       scorer's issue (DR21).
-     - open: build order 3 (``plan:figure:access-cross-check``)
+     - Fixed with DR21: the access point is defined in the rule table as OpenROAD decides it,
+       stubs included, and elgen's objective counts it.
+     - ``make access`` (the cross-check agrees on every pin)
    * - G3
      - A point under the pin's own met1 was counted, while the plan puts a cell's met1 in OBS, where
        OpenROAD refuses a pad over it; the LEF writer had put a pin's met1 in the PIN instead.
@@ -116,66 +305,54 @@ one access point (``pins`` in ``src/problem-format.md``).
 The select-edge study of elMUX2B_1
 ==================================
 
-The plan review's cases on the boosted mux, as the schematic study answered them. The study is
-``make study`` (``reports/mux2b-study.md``, 8 cores, 2026-12-20). The bench is mux2b_boost, run by
-``signoff run signoff/elbrix.toml -D set=central`` on the schematic.
+The study answers DR1, DR2, DR16, DR18, DR19 and DR20 on the schematic. It is ``make study``
+(``reports/mux2b-study.md``, 8 cores, 2026-12-20). The bench is mux2b_boost, run by
+``signoff run signoff/elbrix.toml -D set=central`` on the schematic. Severity and state are in the
+plan's review above.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 6 30 30
+   :widths: 5 45 50
 
    * - id
-     - failing case
-     - severity
-     - fix or reason for none
-     - test or run, state
+     - case in the study
+     - what the study did and measured
    * - DR1
      - S rising with A1 = 1 held: the thesis circuit leaves M at 0.49 V (tt) and 0.31 V (ss) 3 ns later,
        and X never rises. A Keeper on M, or a restorer with p/n = 1, leaves the same case failing.
-     - high
      - pfet halves MQ0 and MQ1 (gates S and SB) beside the pass transistors take M to the selected
        input's rail after any select edge. The Trimmer's gate stays at R, and no Keeper is needed.
-     - met on the schematic: settle error 0.0 % and swing 100 % at tt and ss over every history
-       (study; mux2b_settle and mux2b_swing met by signoff on the schematic)
+       Settle error 0.0 % and swing 100 % at tt and ss over every history, and signoff meets
+       mux2b_settle and mux2b_swing on the schematic.
    * - DR2
      - The gate node's memory: the A1 rise after a settled start takes 123.9 ps (tt) and 192.0 ps
-       (ss); 0.1 ns after a select edge it takes 160.6 ps and 246.8 ps, 30 % and 29 % slower.
-     - medium
-     - None yet: Liberty will hold the settled start, and the slower histories are a listed miss for
-       the circuit.
-     - open: ``plan:figure:mux2b-history-delay``; arcs after the layout (build order 5)
+       (ss). 0.1 ns after a select edge it takes 160.6 ps and 246.8 ps, 30 % and 29 % slower.
+     - No change to the circuit yet. Liberty will hold the settled start, and the slower histories
+       are a listed miss for the circuit.
    * - DR16
      - The Trimmer's pull-up read as boost.
-     - high
      - The boost window ends when R has fallen by 10 % of VDD. A twin of the cell, with each
        measured rising edge held back one step, takes off the Isolator's own charging after a select
-       edge.
-     - ``tests/bench/test_boost.py``: a 0.05 V coupling followed by the Trimmer's pull to 1.8 V reads
-       0.05 V; charge sharing agrees with the bench's boost to 1.00 (tt) and 1.07 (ss) (study, hand
-       checks)
+       edge. In ``tests/bench/test_boost.py`` a 0.05 V coupling followed by the Trimmer's pull to
+       1.8 V reads 0.05 V. Charge sharing agrees with the bench's boost to 1.00 (tt) and 1.07 (ss)
+       (the study's hand checks).
    * - DR18
      - Swing taken as max minus min hides a degraded select edge.
-     - high
-     - Lowest settled high less highest settled low over every settle point; a level on the wrong
-       side counts as it lies.
-     - ``tests/bench/test_boost.py``: R at 0.15 V after a select edge beside a data edge to 0 V reads
-       91.7 %; 0.035 V and 0.037 V either side of 98 %
+     - Lowest settled high less highest settled low over every settle point, and a level on the
+       wrong side counts as it lies. In ``tests/bench/test_boost.py`` R at 0.15 V after a select
+       edge beside a data edge to 0 V reads 91.7 %, and 0.035 V and 0.037 V lie either side of 98 %.
    * - DR19
      - The floor VDD-VP exists only just after a select edge.
-     - high
-     - Data edges 0.1, 0.3 and 1 ns after each select edge, both senses; VP from the lowest pre-edge
-       level. The floor is 0.79 V (tt) and 0.48 V (ss) with the wiring estimate, 0.1 ns after S
-       falls. The Isolator-alone transient is within 0.04 V of the bench's gate at 0.1, 0.3 and 1 ns.
-       The least boost is always one of these histories: 0.243 V (tt) and 0.152 V (ss).
-     - open: ``plan:figure:mux2b-boost-doubled-c``; the headroom to 2VDD-VP at ss, -0.049 V on the
-       bare schematic (``elbrix:spec:mux2b_peak_ceiling/schematic``)
+     - Data edges 0.1, 0.3 and 1 ns after each select edge, both senses, and VP from the lowest
+       pre-edge level. The floor is 0.79 V (tt) and 0.48 V (ss) with the wiring estimate, 0.1 ns
+       after S falls. The Isolator-alone transient is within 0.04 V of the bench's gate at 0.1, 0.3
+       and 1 ns. The least boost is always one of these histories: 0.243 V (tt) and 0.152 V (ss).
+       The headroom to 2VDD-VP at ss is -0.049 V on the bare schematic.
    * - DR20
      - The schematic lacks half the gate node's capacitance.
-     - high
      - Every CDL device carries ad, as, pd and ps. The study adds a wiring estimate and runs once more
-       with the gate's non-coupling capacitance (0.84 fF tt, 0.95 fF ss) added again.
-     - open: with it doubled the least boost is 0.112 V (tt) and 0.066 V (ss), so the circuit is not
-       accepted yet (``plan:figure:mux2b-boost-doubled-c``)
+       with the gate's non-coupling capacitance (0.84 fF tt, 0.95 fF ss) added again. With it
+       doubled the least boost is 0.112 V (tt) and 0.066 V (ss), so the circuit is not accepted yet.
 
 Review of the elMUX2B_1 change
 ==============================
@@ -253,3 +430,46 @@ the mux2b_boost definitions) went to one reviewer with the issue's requirements,
 The reviewer also checked and found no fault in the swing over all eight select-edge histories,
 glitches on X across select edges with both inputs high, start-up with VDD ramped over 1 ns, the
 Trimmer's own gate-to-drain voltage, slow 1.5 ns edges, and the CDL's ad, as, pd and ps.
+
+The access point against OpenROAD
+=================================
+
+The access point of the rule table's ``[access]`` was settled by the cross-check on the hand-made
+cells of ``tests/cases/access`` (``make access``, OpenROAD 26Q2, 2026-12-20), each case placed
+where the rival readings of OpenROAD's pin access give different counts. OpenROAD agreed with the
+definition below on every case, in R0 and MX.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - question
+     - what OpenROAD does
+     - case
+   * - which vias pin access tries
+     - L1M1_PR, and L1M1_PR_R with the pad turned; a point is kept where either fits
+     - acc_dirs F at (0.69, 1.19): the long pad 0.11 from an obstruction, the turned pad 0.14
+   * - whether N and S stubs count on met1, whose preferred direction is horizontal
+     - they do, at met1's width
+     - acc_dirs G at (2.07, 1.19), open only to the north
+   * - how far a stub reaches
+     - 3 x 0.14 um from the point and 0.07 um of end extension
+     - acc_dirs J at (4.37, 1.19): an obstruction 0.60 um east blocks it
+   * - how spacing is measured between corners
+     - Euclidean
+     - acc_dirs H at (2.99, 1.19): pad corners 0.10 and 0.13 um apart each way, 0.164 um in all
+   * - whether a stub may leave the cell
+     - it may; only the via's pads must lie inside the outline
+     - elINV_1's A at x = 0.23, whose W stubs run past the cell's left edge
+   * - a pin with no access point at all
+     - pin access stops with DRT-0073 and stores nothing, which the cross-check reports as a failure
+     - ``tests/access/test_crosscheck.py``
+
+One weakness stands without a fix. A stub that leaves the cell is counted as OpenROAD counts it for
+a lone cell, but in a placed row a neighbour's met1 can block it, so a point on the cell's edge track
+can be lost in a block. The definition stays OpenROAD's, because the cross-check must agree with it.
+A pin that loses every point in a block shows in the block's router violation count.
+
+Our sky130_fd_sc_hd baseline (``reports/access.md``) counts few on-track points on the kit's input
+pins (5 of 14 at two or more), because many kit pins lie between the li1 tracks at x = 0.23 + 0.46 i.
+OpenROAD reaches them at half-track and centre points, which the on-track figure leaves out.

@@ -143,10 +143,19 @@ void Encoding::build() {
     // ACCESS POINTS: every signal port needs one; the input pins' are counted.
     std::map<int, z3::expr_vector> of_net;
     for (int p : P.pins) of_net.emplace(p, z3::expr_vector(c));
+    // Some pad list and some stub list with no edge on.
+    auto some_clear = [&](const std::vector<std::vector<int>>& lists) {
+        z3::expr_vector any(c);
+        for (auto& list : lists) {
+            z3::expr_vector off(c);
+            for (int e : list) off.push_back(!on[e]);
+            any.push_back(z3::mk_and(off));
+        }
+        return z3::mk_or(any);
+    };
     for (size_t i = 0; i < P.access.size(); ++i) {
         const Access& a = P.access[i];
-        z3::expr ok = is(a.node, a.net) && !used(a.met1);
-        for (int e : a.clear) ok = ok && !on[e];
+        z3::expr ok = is(a.node, a.net) && !used(a.met1) && some_clear(a.pads) && some_clear(a.stubs);
         z3::expr name = c.bool_const(("access_" + std::to_string(i)).c_str());
         hard.push_back(name == ok);
         of_net.at(a.net).push_back(name);

@@ -441,21 +441,68 @@ void Builder::access() {
         int id = P.net_id(port);
         if (id > 2) P.pins.push_back(id);
     }
-    for (int p : P.pins)
-        for (int j = 0; j < L; ++j)
-            for (int i = 0; i < tracks; ++i) {
-                int m = static_cast<int>(track_x(i) / half);
-                if (!li.count({j, m})) continue;
-                Access a;
-                a.net = p;
-                a.x = track_x(i);
-                a.y = rows[j];
-                a.node = li[{j, m}];
-                a.met1 = met[{j, i}];
-                for (int d : {-1, 1})
-                    if (via.count({j + d, i})) a.clear.push_back(via[{j + d, i}]);
-                P.access.push_back(a);
+
+    // Boxes are in half nanometres, so that a pad of odd size stays centred on the grid.
+    auto box = [](Coord x, Coord y, Coord width, Coord height) { return Rect{2 * x - width, 2 * y - height, 2 * x + width, 2 * y + height}; };
+    const Coord space = 2 * R.rule("met1_space"), across = R.rule("met1_width");
+    auto near = [&](const Rect& a, const Rect& b) {
+        Coord dx = std::max({Coord(0), a.x0 - b.x1, b.x0 - a.x1}), dy = std::max({Coord(0), a.y0 - b.y1, b.y0 - a.y1});
+        return dx * dx + dy * dy < space * space;
+    };
+
+    // MET1 OF THE CELL
+    const Coord right = 2 * P.max_sites * site, rail = R.tmpl("rail_met1_width");
+    const Rect rails[] = {{0, -rail, right, rail}, {0, 2 * height - rail, right, 2 * height + rail}};
+    const Coord vx = R.rule("mcon_size") / 2 + R.rule("met1_enc_mcon_end"), vy = R.rule("mcon_size") / 2 + R.rule("met1_enc_mcon");
+    std::vector<std::pair<int, Rect>> drawn;
+    for (auto& [key, e] : via) {
+        const Node& n = P.nodes[P.edges[e].b];
+        drawn.push_back({e, box(n.x, n.y, 2 * vx, 2 * vy)});
+    }
+    for (auto& [key, e] : wire) {
+        const Node &a = P.nodes[P.edges[e].a], &b = P.nodes[P.edges[e].b];
+        drawn.push_back({e, {2 * a.x, 2 * a.y - across, 2 * b.x, 2 * b.y + across}});
+    }
+    std::sort(drawn.begin(), drawn.end(), [](auto& a, auto& b) { return a.first < b.first; });
+
+    // Edges at the point's own met1 node are left out: they are off whenever that node is unused.
+    auto fixed = [&](const Rect& shape) { return near(shape, rails[0]) || near(shape, rails[1]); };
+    auto blocking = [&](const Rect& shape, int met1) {
+        std::vector<int> edges;
+        for (auto& [e, r] : drawn)
+            if (P.edges[e].a != met1 && P.edges[e].b != met1 && near(shape, r)) edges.push_back(e);
+        return edges;
+    };
+    const Coord reach = (2 * R.stub_widths + 1) * across;
+    std::vector<Access> points;
+    for (int j = 0; j < L; ++j)
+        for (int i = 0; i < tracks; ++i) {
+            int m = static_cast<int>(track_x(i) / half);
+            if (!li.count({j, m})) continue;
+            Access a;
+            a.x = track_x(i);
+            a.y = rows[j];
+            a.node = li[{j, m}];
+            a.met1 = met[{j, i}];
+            for (auto& v : R.access_vias) {
+                Rect pad = box(a.x, a.y, v.pad_width, v.pad_height);
+                if (!fixed(pad)) a.pads.push_back(blocking(pad, a.met1));
             }
+            const Coord x = 2 * a.x, y = 2 * a.y;
+            for (char d : R.stub_directions) {
+                Rect stub = d == 'E'   ? Rect{x, y - across, x + reach, y + across}
+                            : d == 'W' ? Rect{x - reach, y - across, x, y + across}
+                            : d == 'N' ? Rect{x - across, y, x + across, y + reach}
+                                       : Rect{x - across, y - reach, x + across, y};
+                if (!fixed(stub)) a.stubs.push_back(blocking(stub, a.met1));
+            }
+            if (!a.pads.empty() && !a.stubs.empty()) points.push_back(a);
+        }
+    for (int p : P.pins)
+        for (Access a : points) {
+            a.net = p;
+            P.access.push_back(a);
+        }
 }
 
 // A tap cell: a tap column on one vertical track, its ptap joined to VGND.
@@ -537,7 +584,7 @@ void list(std::ostringstream& o, const char* key, const std::vector<T>& v, F ite
 std::string problem_json(const Problem& P) {
     std::ostringstream o;
     static const char* layer[] = {"li1", "met1", "poly", "rail", "tap"};
-    o << "{\n  \"format\": \"elbrix-grid-problem/1\",\n  \"generated_by\": \"elgen\",\n";
+    o << "{\n  \"format\": \"elbrix-grid-problem/2\",\n  \"generated_by\": \"elgen\",\n";
     o << "  \"cell\": " << quote(P.cell) << ",\n  \"max_sites\": " << P.max_sites << ",\n";
     list(o, "nets", P.nets, [](const std::string& n) { return quote(n); });
     list(o, "inputs", P.inputs, [](int n) { return std::to_string(n); });
@@ -570,11 +617,17 @@ std::string problem_json(const Problem& P) {
         for (size_t i = 0; i < v.size(); ++i) s += (i ? ", " : "") + std::to_string(v[i]);
         return s + "]";
     };
+    auto lists = [&](const std::vector<std::vector<int>>& v) {
+        std::string s = "[";
+        for (size_t i = 0; i < v.size(); ++i) s += (i ? ", " : "") + ints(v[i]);
+        return s + "]";
+    };
     o << "  \"rows\": {\"n\": {\"forbidden_gate_distances\": " << ints(P.forbidden_n) << "}, \"p\": {\"forbidden_gate_distances\": "
       << ints(P.forbidden_p) << "}},\n";
     list(o, "access", P.access, [&](const Access& a) {
         return "{\"net\": " + std::to_string(a.net) + ", \"x\": " + um(a.x) + ", \"y\": " + um(a.y) + ", \"node\": " +
-               std::to_string(a.node) + ", \"met1\": " + std::to_string(a.met1) + ", \"clear\": " + ints(a.clear) + "}";
+               std::to_string(a.node) + ", \"met1\": " + std::to_string(a.met1) + ", \"pads\": " + lists(a.pads) +
+               ", \"stubs\": " + lists(a.stubs) + "}";
     });
     o << "  \"pins\": " << ints(P.pins) << "\n";
     o << "}\n";

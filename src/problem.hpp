@@ -60,7 +60,8 @@ struct Access {
     int net = 0;
     Coord x = 0, y = 0;
     int node = 0, met1 = 0;
-    std::vector<int> clear;
+    std::vector<std::vector<int>> pads;   // per via left: the edges whose met1 comes within m1.2 of its pad
+    std::vector<std::vector<int>> stubs;  // per stub direction left: the same for the stub
 };
 
 // Shapes that an edge or flag stands for, kept by kind for the renderer.

@@ -1,6 +1,7 @@
 #include "rules.hpp"
 
 #include <cmath>
+#include <optional>
 #include <sstream>
 
 #include "error.hpp"
@@ -188,6 +189,54 @@ Rules read_rules(const std::string& path) {
     need(t["ptap_top"] - t["ptap_bottom"] >= rr("licon_size") + 2 * rr("licon_enc_tap_end"), "ptap_top",
          "the ptap must hold a licon with licon.7");
     need(t["nwell_overhang"] >= rr("nwell_enc_ntap"), "nwell_overhang", "a row end must keep difftap.10");
+
+    // [access]
+    const toml::table& access = table_at(path, top, "access");
+    {
+        const toml::node& v = entry(path, access, "access", "vias");
+        const toml::array* vias = v.as_array();
+        if (!vias || vias->empty()) throw InputError(path, line_of(v), "'vias' must be a list of { name, met1_pad } tables");
+        const Coord least = rr("mcon_size") + 2 * rr("met1_enc_mcon");
+        for (auto&& item : *vias) {
+            const toml::table* via = item.as_table();
+            if (!via) throw InputError(path, line_of(item), "an entry of 'vias' must be a table { name, met1_pad }");
+            const toml::node* name = via->get("name");
+            if (!name || !name->is_string() || name->value<std::string>()->empty())
+                throw InputError(path, line_of(item), "an entry of 'vias' lacks a 'name' string");
+            AccessVia a;
+            a.name = *name->value<std::string>();
+            for (auto& other : R.access_vias)
+                if (other.name == a.name) throw InputError(path, line_of(item), "via '" + a.name + "' is listed twice");
+            const toml::node* pad = via->get("met1_pad");
+            const toml::array* size = pad ? pad->as_array() : nullptr;
+            if (!size || size->size() != 2)
+                throw InputError(path, line_of(pad ? *pad : item), "via '" + a.name + "': 'met1_pad' must be [width, height]");
+            a.pad_width = length(path, (*size)[0], "met1_pad");
+            a.pad_height = length(path, (*size)[1], "met1_pad");
+            if (a.pad_width < least || a.pad_height < least)
+                throw InputError(path, line_of(*pad), "via '" + a.name + "': met1_pad " + fmt_um(a.pad_width) + " x " + fmt_um(a.pad_height) +
+                                                          " does not enclose an mcon (" + fmt_um(rr("mcon_size")) + ") with m1.4 (" +
+                                                          fmt_um(rr("met1_enc_mcon")) + ") on every side");
+            R.access_vias.push_back(a);
+        }
+
+        const toml::node& w = entry(path, access, "access", "stub_widths");
+        auto widths = w.is_integer() ? w.value<int64_t>() : std::nullopt;
+        if (!widths || *widths < 1 || *widths > 100) throw InputError(path, line_of(w), "'stub_widths' must be a whole number from 1 to 100");
+        R.stub_widths = static_cast<int>(*widths);
+
+        const toml::node& d = entry(path, access, "access", "stub_directions");
+        const toml::array* directions = d.as_array();
+        if (!directions || directions->empty()) throw InputError(path, line_of(d), "'stub_directions' must be a list of \"E\", \"W\", \"N\", \"S\"");
+        for (auto&& item : *directions) {
+            auto letter = item.value<std::string>();
+            if (!item.is_string() || letter->size() != 1 || std::string("EWNS").find(*letter) == std::string::npos)
+                throw InputError(path, line_of(item), "a stub direction must be one of \"E\", \"W\", \"N\", \"S\"");
+            if (R.stub_directions.find(*letter) != std::string::npos)
+                throw InputError(path, line_of(item), "stub direction \"" + *letter + "\" is listed twice");
+            R.stub_directions += *letter;
+        }
+    }
 
     // [devices]
     const toml::table& dev = table_at(path, top, "devices");

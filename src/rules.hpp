@@ -11,6 +11,12 @@
 
 namespace elgen {
 
+// A via that pin access tries, with its met1 pad centred on the point.
+struct AccessVia {
+    std::string name;
+    Coord pad_width = 0, pad_height = 0;  // nm
+};
+
 struct Rules {
     std::string file;
     std::map<std::string, Coord> r;       // [rules] lengths in nm
@@ -19,6 +25,9 @@ struct Rules {
     std::string site_name;
     int max_sites = 0;
     std::vector<Coord> access_rows;       // nm
+    std::vector<AccessVia> access_vias;
+    int stub_widths = 0;                  // stub reach in met1 widths, plus half a width
+    std::string stub_directions;          // letters of E, W, N, S
     std::string nfet, pfet, pfet_hvt;
     Coord min_w = 0, min_l = 0;
     std::map<std::string, std::pair<int, int>> gds;  // key -> layer, datatype

@@ -26,6 +26,32 @@ expect_error "missing rule table" "nothere.toml: cannot be read" -- --rules "$WO
 sed 's/^poly_space        = 0.21 /poly_space        = 0.212/' "$RULES" > "$WORK/grid.toml"
 expect_error "length off the 5 nm grid" "grid.toml:[0-9]+: 'poly_space' = 0.212 is not on the 0.005 um grid" -- --rules "$WORK/grid.toml" --check
 
+# [access]: each fault planted on one line, which the error must name.
+# plant WHAT FILE SED-EXPRESSION PATTERN: the fault's line is the first one that differs from the table.
+plant() {
+  local what=$1 file=$WORK/$2 edit=$3 pattern=$4 line
+  sed "$edit" "$RULES" > "$file"
+  line=$(cmp "$RULES" "$file" 2>/dev/null | sed -n 's/.* line \([0-9]*\)$/\1/p')
+  [[ -n $line ]] || { fail "$what: could not plant '$edit'"; return; }
+  expect_error "$what" "$2:$line: $pattern" -- --rules "$file" --check
+}
+plant "pad one grid step short of m1.4 round the mcon" pad.toml 's/met1_pad = \[0.23, 0.29\]/met1_pad = [0.225, 0.29]/' \
+  "via 'L1M1_PR_R': met1_pad 0.225 x 0.29 does not enclose an mcon \(0.17\) with m1.4 \(0.03\) on every side"
+plant "pad with one size" size.toml 's/met1_pad = \[0.29, 0.23\]/met1_pad = [0.29]/' "via 'L1M1_PR': 'met1_pad' must be \[width, height\]"
+plant "pad off the 5 nm grid" padgrid.toml 's/met1_pad = \[0.29, 0.23\]/met1_pad = [0.29, 0.232]/' "'met1_pad' = 0.232 is not on the 0.005 um grid"
+plant "via without a name" noname.toml 's/{ name = "L1M1_PR_R", /{ /' "an entry of 'vias' lacks a 'name' string"
+plant "via listed twice" twice.toml 's/"L1M1_PR_R"/"L1M1_PR"/' "via 'L1M1_PR' is listed twice"
+plant "vias that are no list" vias.toml 's/^vias = \[$/vias = 1\nold_vias = [/' "'vias' must be a list"
+plant "stub of no width" stub0.toml 's/^stub_widths = 3 /stub_widths = 0 /' "'stub_widths' must be a whole number from 1 to 100"
+plant "stub of a fractional width" stub25.toml 's/^stub_widths = 3 /stub_widths = 2.5 /' "'stub_widths' must be a whole number"
+plant "unknown stub direction" dir.toml 's/^stub_directions = \["E", "W", "N", "S"\]/stub_directions = ["E", "W", "NE"]/' \
+  "a stub direction must be one of"
+plant "stub direction listed twice" dirtwice.toml 's/^stub_directions = \["E", "W", "N", "S"\]/stub_directions = ["E", "W", "E"]/' \
+  "stub direction \"E\" is listed twice"
+plant "no stub direction" nodir.toml 's/^stub_directions = \["E", "W", "N", "S"\]/stub_directions = []/' "'stub_directions' must be a list"
+sed '/^\[access\]$/,/^stub_directions/d' "$RULES" > "$WORK/noaccess.toml"
+expect_error "rule table without [access]" "noaccess.toml: table \[access\] is missing" -- --rules "$WORK/noaccess.toml" --check
+
 # CDL: garbled line, missing file, missing .ENDS, a width under the least the models bin.
 make_cell elINV_1 "$CASES/garbled.cdl" "$REPO/cells/elINV_1/elINV_1.toml"
 expect_error "garbled CDL line" "elINV_1.cdl:4: cannot read 'RX1'" -- --rules "$RULES" --cell "$WORK/cells/elINV_1" --out "$WORK/out"

@@ -9,13 +9,17 @@ HAND = Path(__file__).resolve().parents[2] / "tests" / "cases" / "peer" / "probl
 DROP = object()
 
 CHANGES = [
-    (("format",), "elbrix-grid-problem/2", "format: 'elbrix-grid-problem/2' is not"),
+    (("format",), "elbrix-grid-problem/1", "format: 'elbrix-grid-problem/1' is not"),
     (("touch",), DROP, "touch: missing"),
     (("devices", 0, "places", 1, "left_node"), DROP, "devices[0].places[1].left_node: missing"),
     (("edges", 0, "b"), 12, "edges[0].b: 12 is out of range 0..11"),
     (("nodes", 6, "net"), 5, "nodes[6].net: 5 is out of range 0..4"),
     (("touch", 0, 1), -1, "touch[0][1]: -1 is out of range 0..11"),
-    (("access", 2, "clear"), [3], "access[2].clear[0]: 3 is out of range 0..2"),
+    (("access", 2, "pads"), [[], [3]], "access[2].pads[1][0]: 3 is out of range 0..2"),
+    (("access", 2, "stubs"), [[0], [-1]], "access[2].stubs[1][0]: -1 is out of range 0..2"),
+    (("access", 2, "pads"), [2], "access[2].pads[0]: is not a list"),
+    (("access", 2, "stubs"), [], "access[2].stubs: is empty"),
+    (("access", 2, "stubs"), DROP, "access[2].stubs: missing"),
     (("clauses", 0, 0), ["wire", 0, 1], "clauses[0][0]: kind 'wire' is not one of used, on, flag"),
     (("clauses", 0, 0), ["on", 2, 2], "clauses[0][0][2]: 2 is out of range 0..1"),
     (("clauses", 0, 0), ["flag", 2, 1], "clauses[0][0][1]: 2 is out of range 0..1"),
@@ -55,3 +59,4 @@ def test_missing_and_garbled(tmp_path):
 def test_accepted():
     problem = load(HAND)
     assert (problem.cell, len(problem.nodes), len(problem.devices[0].places)) == ("hand", 12, 2)
+    assert (problem.access[2].pads, problem.access[2].stubs) == (((2,),), ((),))

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[2]
 PROBLEMS = ROOT / "tests" / "cases" / "peer" / "problem"
 
 # Optima worked out in tests/cases/peer/README.md: width_sites, least_access, sum_access.
-OPTIMA = {"hand": (2, 1, 2), "split": (2, 1, 1), "touch": (1, 2, 2), "rows": (3, 0, 0), "access": (1, 1, 2)}
+OPTIMA = {"hand": (2, 1, 2), "split": (2, 1, 1), "touch": (1, 2, 2), "rows": (3, 0, 0), "access": (1, 1, 2),
+          "pads": (1, 1, 2)}
 
 
 @pytest.mark.parametrize("cell", OPTIMA)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from .errors import CharError
 
+_PUNCTUATION = {"(", ")", "{", "}", ":", ";", ","}
 _TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
 
 
@@ -66,6 +67,8 @@ def parse(text: str, where: str = "Liberty") -> Group:
         if pos < len(tokens) and tokens[pos] == ":":
             pos += 1
             value = tokens[pos]
+            if value in _PUNCTUATION:
+                raise CharError(f"{where}: expected a value for {name}, found {value!r}")
             pos += 1
             expect(";")
             parent.attributes[name] = _unquote(value)
@@ -73,8 +76,11 @@ def parse(text: str, where: str = "Liberty") -> Group:
         expect("(")
         args = []
         while tokens[pos] != ")":
-            if tokens[pos] != ",":
-                args.append(_unquote(tokens[pos]))
+            if args:
+                expect(",")
+            if tokens[pos] in _PUNCTUATION:
+                raise CharError(f"{where}: expected a value in {name} (...), found {tokens[pos]!r}")
+            args.append(_unquote(tokens[pos]))
             pos += 1
         pos += 1
         if pos < len(tokens) and tokens[pos] == "{":

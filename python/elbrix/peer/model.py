@@ -90,8 +90,12 @@ class Encoding:
             hit = m.new_bool_var(f"access_{i}")
             m.add_implication(hit, self.carry[point.node][point.net])
             m.add_implication(hit, self.carry[point.met1][0])
-            for e in point.clear:
-                m.add_implication(hit, self.on[e].Not())
+            for kind, lists in (("pad", point.pads), ("stub", point.stubs)):
+                clear = [m.new_bool_var(f"access_{i}_{kind}_{k}") for k in range(len(lists))]
+                for aux, edges in zip(clear, lists):
+                    for e in edges:
+                        m.add_implication(aux, self.on[e].Not())
+                m.add_bool_or(clear).only_enforce_if(hit)
             hits_of[point.net].append(hit)
         for net in p.pins:
             m.add_bool_or(hits_of[net])

@@ -5,7 +5,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-FORMAT = "elbrix-grid-problem/1"
+FORMAT = "elbrix-grid-problem/2"
 KINDS = ("used", "on", "flag")
 ROWS = ("n", "p")
 
@@ -68,7 +68,8 @@ class Access:
     net: int
     node: int
     met1: int
-    clear: tuple[int, ...]
+    pads: tuple[tuple[int, ...], ...]  # per via: edges that must all be off
+    stubs: tuple[tuple[int, ...], ...]  # per stub direction: the same
 
 
 @dataclass(frozen=True)
@@ -140,6 +141,14 @@ class _Reader:
     def clause(self, value, where: str, sizes: dict[str, int]) -> tuple[Literal, ...]:
         items = self.array(value, where)
         return tuple(self.literal(item, f"{where}[{i}]", sizes) for i, item in enumerate(items))
+
+    def edge_lists(self, value, where: str, edges: int) -> tuple[tuple[int, ...], ...]:
+        lists = self.array(value, where)
+        if not lists:
+            self.fail(where, "is empty")
+        return tuple(tuple(self.integer(e, f"{where}[{i}][{k}]", 0, edges - 1)
+                           for k, e in enumerate(self.array(edge_list, f"{where}[{i}]")))
+                     for i, edge_list in enumerate(lists))
 
 
 def load(path: str | Path) -> Problem:
@@ -243,12 +252,11 @@ def load(path: str | Path) -> Problem:
         at = f"access[{i}]"
         r.number(r.field(item, "x", at), f"{at}.x")
         r.number(r.field(item, "y", at), f"{at}.y")
-        clear = r.array(r.field(item, "clear", at), f"{at}.clear")
+        lists = {key: r.edge_lists(r.field(item, key, at), f"{at}.{key}", len(edges)) for key in ("pads", "stubs")}
         access.append(Access(r.integer(r.field(item, "net", at), f"{at}.net", 1, count),
                              r.integer(r.field(item, "node", at), f"{at}.node", 0, last_node),
                              r.integer(r.field(item, "met1", at), f"{at}.met1", 0, last_node),
-                             tuple(r.integer(e, f"{at}.clear[{k}]", 0, len(edges) - 1)
-                                   for k, e in enumerate(clear))))
+                             lists["pads"], lists["stubs"]))
 
     # PINS
     pins = tuple(r.integer(net, f"pins[{i}]", 1, count) for i, net in enumerate(r.array(r.field(top, "pins", ""), "pins")))

@@ -22,14 +22,25 @@ On a fresh machine of the `chip` kind, as root:
     make          # installs what is missing (tools/install_deps.sh, the venv), builds everything under build/
     make check    # the tests (ctest, pytest), the CP-SAT peer against elgen, and sign-off of both sets
 
+`make access` scores the committed LEFs. For each input pin it counts the on-track access points
+(a point on a vertical track and a met1 track where a via that OpenROAD's pin access tries fits
+clean and a met1 stub leaves it clean, as the rule table's `[access]` defines them), prints every
+pin under two, and fails when the share of input pins with two or more is under 90 % and
+`signoff/pending` has no row for it, or met while a row remains. Its cross-check places each cell
+alone in a small OpenROAD database, in R0 and in MX, gives each signal pin its own net to a port, runs
+`pin_access` and compares OpenROAD's on-track points with the scorer's, pin by pin, for the library
+and the hand-made cells of `tests/cases/access`. Any difference fails.
+
 `make peer` solves every cell's grid problem (`build/problem/CELL.json`) again with the CP-SAT peer
 and fails unless it reaches elgen's optimum at every level; it also writes the generator's effort
 table, `build/reports/generator.md`. `make views` copies the built views that are committed
 (`views/` and `reports/generator.md`) from `build/`. `.ci/run` is CI: it installs, runs
 `make check`, and prints each stage's time and `signoff/pending`.
 
-Two runs stay outside CI. `make study` runs the select-edge study of elMUX2B_1 on its schematic
-(about 3 minutes on 8 cores) and writes `reports/mux2b-study.md`. `make mux2b-trial` is a trial solve
+Three runs stay outside CI. `make access-baseline` scores and cross-checks eight
+sky130_fd_sc_hd cells on unithd rows beside every Elbrix cell and writes `reports/access.md`.
+`make study` runs the select-edge study of elMUX2B_1 on its schematic (about 3 minutes on 8 cores)
+and writes `reports/mux2b-study.md`. `make mux2b-trial` is a trial solve
 of elMUX2B_1 through elgen at z3's largest rlimit count (about 50 minutes of one core); its outcome
 is recorded in `reports/mux2b-trial.md`, which the study's report quotes.
 
@@ -49,6 +60,7 @@ means that everything that failed is on `signoff/pending`; no release is cut whi
 | `src/` | `elgen`, the generator: readers, the grid problem (`src/problem-format.md`), its z3 solve, the Magic/GDS/LEF/SPICE writers |
 | `python/elbrix/peer/` | the CP-SAT peer: its own model of each cell's grid problem, which must reach elgen's optimum |
 | `python/elbrix/char/` | the characteriser: ngspice runs, Liberty per set and corner, Verilog |
+| `python/elbrix/access/` | the access scorer (LEF read by KLayout), its OpenROAD cross-check and the 90 % figure |
 | `python/elbrix/bench/` | the boosted cells' histories, the mux2b_boost deck and its figures, and the select-edge study |
 | `flow/`, `structures/` | the OpenROAD block flow and the blocks' netlists |
 | `benches/` | ngspice benches and what each must measure |
@@ -64,3 +76,10 @@ The venv (`requirements.txt`) holds z3-solver (elgen compiles against the wheel'
 its `libz3`; the machine's Debian z3 headers are not used), ortools (the CP-SAT peer), pytest and
 klayout. gdstk, which the plan names, is not imported yet. toml++ comes from Debian
 (`libtomlplusplus-dev`).
+
+Our Liberty is read back by our own reader (`python/elbrix/char/libreader.py`), not by
+liberty-parser. liberty-parser 0.0.29 reads both files in `views/lib` to the same groups, attributes
+and tables, but it never returns on a file cut off inside a string or after a value: on
+`library ("x") { area : -` it loops at full CPU with its memory growing. It also accepts an attribute
+with no semicolon and reads `area : ;` as an area of `;`. Our reader refuses all three
+(`tests/char/test_libreader.py`).

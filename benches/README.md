@@ -28,18 +28,18 @@ same history, except that each rising edge of the selected data reaches it one s
   the pass-transistor gate above its level at the edge's start, less the twin's rise over the same
   time, taken in a window that ends when the Trimmer's gate (the restorer output R) has fallen by
   10 % of VDD. After that, the Trimmer pulls the gate towards VDD and that rise is not capacitive
-  boost. (Second plan review, case 1: with the pass gate at VDD-VP, about 1.1 V at tt, a coupling of
-  0.05 V and the Trimmer's pull-up to 1.8 V would otherwise read as 0.7 V of boost.) The twin takes
-  off what the Isolator still charges in the histories just after a select edge, where the gate is
-  not yet floating. The figure is the least over all histories.
+  boost. (DR16: with the pass gate at VDD-VP, about 1.1 V at tt, a coupling of 0.05 V and the
+  Trimmer's pull-up to 1.8 V would otherwise read as 0.7 V of boost.) The twin takes off what the
+  Isolator still charges in the histories just after a select edge, where the gate is not yet
+  floating. The figure is the least over all histories.
 - **Peak.** The peak pass-gate voltage over a rising data edge's step. The floor VDD-VP is the lowest
   level of the selected pass gate at the start of any data edge, over all histories. Above the floor
   is the lowest peak less the floor; the headroom is 2VDD-VP less the highest peak.
 - **Swing, over every history.** The restorer output swing is the lowest settled high level minus
   the highest settled low level over every settle point, select edges, slow data edges and the long
-  high hold included, and never the run's maximum minus its minimum. (Second plan review, case 3:
-  after S rises with A1 = 1 at ss, the output may settle at 0.15 V while a boosted data edge
-  elsewhere reaches 0 V, and max-min would report 100 %.) A level on the wrong side counts as it lies.
+  high hold included, and never the run's maximum minus its minimum. (DR18: after S rises with
+  A1 = 1 at ss, the output may settle at 0.15 V while a boosted data edge elsewhere reaches 0 V, and
+  max-min would report 100 %.) A level on the wrong side counts as it lies.
 - **Oxide.** The largest |Vgs| or |Vgd| of either pass transistor over the whole run.
 - **Settle.** The largest distance of X from its rail at a settle point, in % of VDD.
 - **Delay per history.** From the changed input's 50 % point to X's, for each named step that moves

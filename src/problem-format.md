@@ -41,10 +41,31 @@ knowledge. This note gives the meaning of each field. Both encodings must follow
 ## Objective
 
 For each entry of `access`, the point is an access point of its net `p` when `net(node) = p`,
-`met1` is unused, and no edge of `clear` is on. The cell's own met1 is an obstruction in its LEF, so a
-via pad cannot land on it, even on the pin's own net. `count(p)` is the number of access points of
-input net `p` (every input is also in `pins`). The levels are solved in order, each holding the ones
-before at their optimum:
+`met1` is unused, for some list of `pads` no edge is on, and for some list of `stubs` no edge is on.
+This is the access point of OpenROAD's pin access. A via must fit its met1 pad, and a met1 stub must
+leave the point in at least one direction, both keeping m1.2 from the rest of the cell's met1. The
+cell's own met1 is an obstruction in its LEF, so it counts even on the pin's own net.
+
+elgen writes one list in `pads` for each via of `[access] vias` in the rule table and one list in
+`stubs` for each of `[access] stub_directions`. A list holds the via and wire edges whose met1 would
+come within m1.2 (`met1_space`) of that pad or stub. Spacing is measured between boxes, with a
+Euclidean gap corner to corner, and a gap equal to m1.2 is clean. The shapes are these:
+
+| shape | box around the point or node (x, y) |
+|---|---|
+| pad of a via | its `met1_pad` width and height, centred |
+| stub E, W | from x, `(stub_widths + 0.5) * met1_width` east or west, `met1_width` tall, centred in y |
+| stub N, S | from y, the same length north or south, `met1_width` wide, centred in x |
+| elgen's own via pad | `mcon_size` plus `met1_enc_mcon_end` on each side in x and `met1_enc_mcon` in y |
+| wire | from one met1 node's x to the next one's, `met1_width` tall |
+| rail | `rail_met1_width` tall, centred on y = 0 or the cell height, over the full width |
+
+Edges at the point's own `met1` node are never listed, because they are off whenever that node is
+unused. A pad or stub that comes within m1.2 of a rail is left out, and a point left with no pad or
+no stub is not written.
+
+`count(p)` is the number of access points of input net `p` (every input is also in `pins`). The
+levels are solved in order, each holding the ones before at their optimum:
 
 1. `width_sites`: minimise `w`;
 2. `least_access`: maximise the least `count(p)` over the nets of `inputs` (0 when there is none);
@@ -56,7 +77,7 @@ Equal values are compared between the two solvers, never layouts: equal-valued s
 
 | field | type | content |
 |---|---|---|
-| `format` | string | `elbrix-grid-problem/1` |
+| `format` | string | `elbrix-grid-problem/2` |
 | `generated_by`, `cell`, `max_sites` | | the writer, the cell, the widest width tried |
 | `nets` | list of strings | net names, ids 1 .. K |
 | `inputs` | list of net ids | input pins whose access is counted |
@@ -67,11 +88,11 @@ Equal values are compared between the two solvers, never layouts: equal-valued s
 | `clauses` | list of literal lists | |
 | `devices` | list of `{name, row, gate, source, drain, places}` | nets by id; `places`: list of `{gate_column, min_sites, gate_node, left_node, right_node, requires}` |
 | `rows` | `{n: {forbidden_gate_distances}, p: {...}}` | |
-| `access` | list of `{net, x, y, node, met1, clear}` | `clear` is a list of edge indices |
+| `access` | list of `{net, x, y, node, met1, pads, stubs}` | `pads` and `stubs` are non-empty lists of edge-index lists |
 | `pins` | list of net ids | the signal ports; every `access` entry's net is one of them |
 
-A file that lacks a field, holds an index out of range or a literal of another form is refused by
-both readers.
+A file of another format, or one that lacks a field, holds an index out of range, a literal of
+another form or an empty `pads` or `stubs`, is refused by both readers.
 
 ## How the two solvers work
 
@@ -87,4 +108,6 @@ integer flows it spent an rlimit of 400,000,000 on elINV_1 (3 minutes) without a
 Boolean encoding it took 91 s on elCONB_1, which the levels one by one solved in 1 s.
 
 The peer encodes connectivity as a single-commodity flow from one root a net and solves each level
-with CP-SAT (one worker, seed 0, deterministic time bounded).
+with CP-SAT (one worker, seed 0, deterministic time bounded). An access point there implies its
+conditions: one auxiliary Boolean for each pad and stub list implies every edge of the list off, and
+the point implies some pad auxiliary and some stub auxiliary.

@@ -11,7 +11,7 @@
 A ring whose enable is an XOR in the loop does not stop: toggling the XOR's other input adds an
 edge instead of blocking one, the loop turns non-inverting, and two edges keep circulating until
 unequal edge delays merge them; enabling again before then launches a third edge and the counter
-reads three times the true frequency (second plan review, case 2). So each ring:
+reads three times the true frequency (DR17). So each ring:
 
 - stops through an elMUX2B_1 in the loop that selects an elCONB_1 constant while disabled, held for
   longer than one lap, so that every edge in flight is absorbed;

@@ -10,7 +10,8 @@ tests in `tests/peer` expect exactly these values. The `x` and `y` fields are in
 | `split` | 2 | 1 | 1 | connectivity through an edge |
 | `touch` | 1 | 2 | 2 | connectivity through touching pairs |
 | `rows` | 3 | 0 | 0 | forbidden gate distances, rows kept apart, no inputs |
-| `access` | 1 | 1 | 2 | `met1` condition and `clear` |
+| `access` | 1 | 1 | 2 | `met1` condition and a single pad list |
+| `pads` | 1 | 1 | 2 | two pad lists, one or two stub lists |
 | `infeasible` | none | | | solve exits 3 |
 | `garbled` | | | | truncated JSON, refused |
 
@@ -28,7 +29,7 @@ gate A, source VGND and drain Y.
 - At w = 2, `li_a` (3 sites) is unused, so A has one access point (on `poly_c1`).
 - The clause says that `b_strap` being on needs flag `b_extension` (3 sites), so the strap is off at
   w = 2. `li_b2` then cannot carry B, because it would be cut off from `li_b`. B keeps only the
-  point on `li_b`, whose `clear` edge is off.
+  point on `li_b`, whose pad list holds only that edge, which is off.
 - `met1_a` has no arc and every net already has a used node, so it stays unused and passes every
   `met1` condition.
 
@@ -39,7 +40,7 @@ shows that width is settled first.
 
 Both nodes of A are fixed, and the only arc between them is edge `a_strap` of 2 sites. Without
 constraint 7 the width would be 1. With it the strap must be on, so w = 2. The point on
-`li_a_right` lists the strap in `clear` and is lost, which leaves 1 point.
+`li_a_right` lists the strap in its only pad list and is lost, which leaves 1 point.
 
 ## touch
 
@@ -60,15 +61,34 @@ so connectivity plays no part. There are no inputs, so both access levels are 0.
 A is fixed on `li_a` and `li_a2`, which only edge `a_strap` joins, so the strap is on. B is fixed on
 `li_b` and `met1_b`, joined by a touching pair.
 
-| point | net | node | met1 | clear | counted | reason |
+| point | net | node | met1 | pads | counted | reason |
 |---|---|---|---|---|---|---|
 | 0 | A | `li_a` | `met1_b` | | no | met1 carries B |
-| 1 | A | `li_a` | `met1_spare` | `a_strap` | no | the strap is on |
+| 1 | A | `li_a` | `met1_spare` | [`a_strap`] | no | the strap is on |
 | 2 | B | `li_b` | `met1_b` | | no | met1 is used, even by the point's own net |
 | 3 | A | `li_a2` | `met1_spare2` | | yes | met1 is unused |
 | 4 | B | `li_b` | `met1_spare` | | yes | met1 is unused |
 
 A has 1 point and B has 1, so least = 1 and sum = 2.
+Every point has a single stub list with no edge.
+
+## pads
+
+A is fixed on `li_a` and `li_a2`, which only `a_strap` joins, so the strap is on. `a_spur` may join
+`li_a3` to A but need not. B is fixed on `li_b` and `li_b2`, which `b_strap` and `b_bypass` both
+join, so at least one of the two is on. `met1_spare` has no arc and stays unused.
+
+| point | net | pads | stubs | counted when |
+|---|---|---|---|---|
+| 0 | A | [`a_strap`], [`a_spur`] | [`a_spur`] | `a_spur` is off |
+| 1 | A | [`a_strap`], [`a_spur`] | [`a_strap`] | never: its only stub list is blocked |
+| 2 | B | [`b_strap`], [`b_bypass`] | [`b_strap`] | `b_strap` is off, so `b_bypass` is on |
+| 3 | B | [`b_bypass`] | [`b_bypass`], [`b_strap`] | `b_bypass` is off, so `b_strap` is on |
+
+A keeps point 0 with `a_spur` off. Points 2 and 3 need opposite edges, so B has exactly one of them.
+This gives least = 1 and sum = 2. An encoding that asked for every pad list to be clear would give
+least 0 and sum 1. One that took a clean pad or a clean stub, or ignored the stubs, would give
+least 2 and sum 4.
 
 ## infeasible
 
