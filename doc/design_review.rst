@@ -122,7 +122,7 @@ medium where a figure is wrong or a budget breaks, and low otherwise.
      - Stage budgets in core-minutes, at most 100 in all, checked under ``taskset -c 0,1``.
      - stage times in the CI log and in the 2-core run (below)
      - partly met (about 9 of 100 core-minutes), open: the unit tests take about 7.5 core-minutes
-       against their 4, no pending row
+       against their 4, ``plan:figure:unit-test-budget``
    * - DR13
      - The own checks do not read ``signoff/pending``, so a missing or stale row passes.
      - high
