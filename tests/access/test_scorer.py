@@ -11,7 +11,7 @@ CASES = REPO / "tests/cases/access"
 RULE = library.definition()
 ELSITE = library.elsite()
 
-# Points worked out by hand from the obstructions in tests/cases/access/make_cases.py.
+# Points derived from the obstructions of tests/cases/access/make_cases.py, each of which names the point it blocks.
 EXPECTED = {
     ("acc_blocked", "A"): [(0.69, 0.85), (0.69, 1.19)],
     ("acc_blocked", "B"): [(1.61, 0.51)],

@@ -1,4 +1,4 @@
-"""The pad and stub lists elgen writes for elINV_1, against the template's geometry worked by hand.
+"""The pad and stub lists elgen writes for elINV_1, against lists derived from the template's geometry.
 
 Points stand on tracks x = 0.23 + 0.46 i and rows y = 0.51 + 0.34 j; met1 keeps m1.2 (0.14). A via
 pad is 0.29 x 0.23, a wire 0.14 tall, a rail 0.48 tall, a stub 0.14 wide and 0.49 long.

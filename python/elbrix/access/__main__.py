@@ -94,9 +94,7 @@ def main(argv: list[str] | None = None) -> int:
             for name, site, cells, lib, out in (
                     ("sky130_fd_sc_hd", "unithd", kit, unithd(), args.out / "kit"),
                     ("Elbrix", "elsite", elbrix_cells(args.cells, args.views, args.tech_lef), library.elsite(), args.out / "elbrix")):
-                outcome = crosscheck.cross_check(cells, lib, rule, tracks, out, args.jobs)
-                records = {(r.cell, r.orient): crosscheck.read_openroad(out / f"{r.cell}.{r.orient}.json") for r in outcome.results}
-                parts.append((name, site, outcome, records))
+                parts.append((name, site, crosscheck.cross_check(cells, lib, rule, tracks, out, args.jobs)))
             baseline.write(args.report, args.run, parts)
             print(f"access baseline: {args.report}")
             return 0

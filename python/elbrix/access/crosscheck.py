@@ -50,6 +50,7 @@ class PinResult:
 class Outcome:
     results: list[PinResult] = field(default_factory=list)
     bare: list[str] = field(default_factory=list)   # cells with no signal pin (taps)
+    records: dict[tuple[str, str], dict] = field(default_factory=dict)  # (cell, orient) -> OpenROAD's record
 
     @property
     def differing(self) -> list[PinResult]:
@@ -119,6 +120,7 @@ def cross_check(cells: list[Cell], library: Library, rule: Definition, tracks: P
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         found = list(pool.map(lambda run: run_openroad(run[0], library, tracks, run[1], out_dir), runs))
     for (cell, orient), data in zip(runs, found):
+        outcome.records[(cell.name, orient)] = data
         outcome.results += compare(cell, macros[cell.name], library, rule, orient, data)
     return outcome
 
