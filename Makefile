@@ -1,7 +1,3 @@
-# Elbrix: SKY130 standard cells around the capacitively boosted pass-transistor switch.
-#   make          build everything under build/ (generator, cells, extraction, Liberty, Verilog, block)
-#   make views    copy the built views that are committed into views/
-#   make check    unit tests, the build, and sign-off of both sets (signoff's last line is the verdict)
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -14,7 +10,8 @@ export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-CELLS       := elINV_1 elTAPVPWRVGND_1 elCONB_1
+# The cells are those of the sign-off configuration's [library].
+CELLS       := $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/library.toml", "rb"))["library"]["cells"])')
 CORNERS     := tt_025C_1v80 ss_100C_1v60
 SETS        := central full
 ELGEN       := build/elgen/elgen
@@ -64,7 +61,7 @@ $(CHAR_JSON) &: $(foreach c,$(CELLS),build/extracted/$(c).spice cells/$(c)/$(c).
 	t0=$$(date +%s)
 	$(VPY) -m elbrix.char run --set full --jobs $(NUM_CORES)
 	$(call stamp,characterisation)
-build/lib/%/elbrix__tt_025C_1v80.lib build/lib/%/elbrix__ss_100C_1v60.lib: $(CHAR_JSON) signoff/cells-%.toml views/lef/elsite.lef
+build/lib/%/elbrix__tt_025C_1v80.lib build/lib/%/elbrix__ss_100C_1v60.lib: $(CHAR_JSON) signoff/library.toml signoff/cells-%.toml views/lef/elsite.lef
 	$(VPY) -m elbrix.char liberty --set $*
 $(foreach c,$(CELLS),build/verilog/$(c).v) &: build/lib/full/elbrix__tt_025C_1v80.lib
 	$(VPY) -m elbrix.char verilog --set full
@@ -95,27 +92,34 @@ peer: cells
 
 # Pin access of the committed LEFs: each input pin's on-track points, the share with two or more
 # against signoff/pending, and the OpenROAD cross-check of every signal pin in R0 and MX.
+# The scorer reads the rule table's [access] only as elgen checks and writes it (ACCESS_DEF).
 ACCESS_CASES := acc_blocked acc_dirs
 ACCESS_TECH  := build/platform/access/lef/sky130_fd_sc_hd.tlef
-access: venv access-cross-check
-	$(VPY) -m elbrix.access share $(CELLS)
+ACCESS_DEF   := build/access/definition.json
+access: venv $(ELGEN) access-cross-check
+	$(VPY) -m elbrix.access --definition $(ACCESS_DEF) share $(CELLS)
 
-# No prerequisites: a planted scorer fault runs this target in signoff's copy of the project.
+# No prerequisites: a planted scorer fault runs this target in signoff's copy of the project, with the
+# elgen that the copied build holds.
 access-cross-check:
+	[[ -x $(ELGEN) ]] || { echo "access: $(ELGEN) is not built (make elgen)" >&2; exit 1; }
+	$(ELGEN) --rules $(RULES) --access-json $(ACCESS_DEF)
 	flow/make_platform.sh build/platform/access > /dev/null
-	$(VPY) -m elbrix.access cross-check --tech-lef $(ACCESS_TECH) --out build/access/cells --jobs $(NUM_CORES) $(CELLS)
-	$(VPY) -m elbrix.access cross-check --tech-lef $(ACCESS_TECH) --out build/access/cases --jobs $(NUM_CORES) \
-	  --views tests/cases/access $(ACCESS_CASES)
+	$(VPY) -m elbrix.access --definition $(ACCESS_DEF) cross-check --tech-lef $(ACCESS_TECH) --out build/access/cells \
+	  --jobs $(NUM_CORES) $(CELLS)
+	$(VPY) -m elbrix.access --definition $(ACCESS_DEF) cross-check --tech-lef $(ACCESS_TECH) --out build/access/cases \
+	  --jobs $(NUM_CORES) --views tests/cases/access $(ACCESS_CASES)
 
 # The kit baseline (reports/access.md), outside CI: the 8 sky130_fd_sc_hd cells on unithd rows and every
 # Elbrix cell, scored and cross-checked.
-access-baseline: venv
+access-baseline: venv $(ELGEN)
+	$(ELGEN) --rules $(RULES) --access-json $(ACCESS_DEF)
 	flow/make_platform.sh build/platform/access > /dev/null
-	$(VPY) -m elbrix.access baseline --tech-lef $(ACCESS_TECH) --out build/access/baseline --jobs $(NUM_CORES) \
-	  --report reports/access.md --run "make access-baseline on $$(nproc) cores, $$(date -u +%Y-%m-%d)" $(CELLS)
+	$(VPY) -m elbrix.access --definition $(ACCESS_DEF) baseline --tech-lef $(ACCESS_TECH) --out build/access/baseline \
+	  --jobs $(NUM_CORES) --report reports/access.md --run "make access-baseline on $$(nproc) cores, $$(date -u +%Y-%m-%d)" $(CELLS)
 
-# Own checks (architecture, section 7) that signoff does not make: the peer, Magic's GDS of each
-# committed .mag equal to elgen's on drawn layers, and pin access. The block's router count is
+# Own checks that signoff does not make: the peer, Magic's GDS of each committed .mag equal to
+# elgen's on drawn layers, and pin access. The block's router count is
 # checked inside flow/block.sh.
 own-checks: cells peer
 	t0=$$(date +%s)
@@ -155,6 +159,20 @@ mux2b-trial: $(ELGEN)
 	start=$$(date +%s)
 	$(ELGEN) --rules $(RULES) --cell build/trial/cells/elMUX2B_1 --out build/trial/out > build/trial/log.txt 2>&1 && rc=0 || rc=$$?
 	{ echo "Command: make mux2b-trial (elgen at rlimit 4294967295, max_sites 16), exit $$rc after $$(( $$(date +%s) - start )) s."; echo; sed 's/^/    /' build/trial/log.txt; } > build/trial/elgen.txt
+
+# Routing calls at WIDTH sites (reports/routing-calls.md), outside CI: the KNOWN placement, if given, and
+# COUNT placements of the device-level master, each decided by elgen and the peer with cuts and without,
+# three calls at once on one thread each. CELL defaults to elMUX2B_1. RLIMIT (z3), DET_TIME (CP-SAT) and
+# MASTER_TIME (each master solve) override the bench's limits of 2000000000, 300 and 60.
+.PHONY: routing-bench
+routing-bench: venv $(ELGEN)
+	[[ -n "$(WIDTH)" ]] || { echo "routing-bench: give WIDTH=sites (and COUNT, KNOWN, CELL)" >&2; exit 1; }
+	rm -rf build/routing
+	$(VPY) -m elbrix.routing bench --cell cells/$(or $(CELL),elMUX2B_1) --width $(WIDTH) --count $(or $(COUNT),20) \
+	  $(if $(KNOWN),--known $(KNOWN)) $(if $(RLIMIT),--rlimit $(RLIMIT)) \
+	  $(if $(DET_TIME),--max-deterministic-time $(DET_TIME)) $(if $(MASTER_TIME),--master-time $(MASTER_TIME)) \
+	  --jobs 3 --out build/routing --report reports/routing-calls.md \
+	  --run "make routing-bench on $$(nproc) cores, $$(date -u +%Y-%m-%d)"
 
 clean:
 	rm -rf build

@@ -6,8 +6,11 @@ The plan was reviewed in three rounds. Findings DR1 to DR15 come from the first,
 issue was filed, which read the plan three times, each time hunting one kind of failure. DR16 to
 DR18 come from a second reading of the plan and the specification, with nothing simulated. DR19 to
 DR23 come from one reviewer who read the plan after those fixes, together with the first two work
-items (the boosted mux on the schematic and the access scorer). Every fix is in the plan or in its
-work item. Later changes get the same review, and their findings follow in their own sections.
+items (the boosted mux on the schematic and the access scorer). DR24 to DR40 come from later rounds on
+the plan as it changed after the select-edge study and the generator's trial solve (independent
+simulation, a placement-only relaxation, a prototype of the placement-first scheme and two readers of
+the changed plan). Every fix is in the
+plan or in its work item. Later changes get the same review, and their findings follow in their own sections.
 
 The plan's review
 =================
@@ -209,6 +212,129 @@ medium where a figure is wrong or a budget breaks, and low otherwise.
        the reason.
      - the ff issue
      - open: ``plan:corner:ff_n40C_1v95`` (build order 18)
+   * - DR24
+     - The ceiling row fails on a correct circuit: at ss the bench pairs VP from a data edge 0.1 ns
+       after a select edge with the peak of a settled edge.
+     - high
+     - Each rising edge's peak is paired with its own starting level, and VP is reported per corner
+       (plan, section 6).
+     - bench tests on planted waveforms, mux2b_boost at ss
+     - open: issue 15 (the bench); the bare two-finger schematic reads -0.174 V at ss,
+       ``elbrix:spec:mux2b_peak_ceiling/schematic``
+   * - DR25
+     - A history's delay is read at X's first 50 % crossing in either direction, so a data edge while
+       X still moves from a select edge reads -28 ps.
+     - medium
+     - The crossing in the direction the edge implies; a history where X first crosses the other
+       way is reported as such (plan, section 6).
+     - a planted waveform with X still moving; the study's table without negative delays
+     - open: issue 15; the study of 2026-12-20 13:11 UTC still shows -27.6 ps and -22.1 ps at ss
+   * - DR26
+     - One model does not finish a 14-device cell.
+     - high
+     - A placement master, routing per placement with cuts, an access bound (plan, section 3).
+     - the generator's report on elMUX2B_1, both solvers, each level proved
+     - partly met: routing calls with lazy cuts (this issue, below), open: the master (issue 14),
+       ``plan:cell:elMUX2B_1``
+   * - DR27
+     - The re-proof over the whole model is the solve that does not finish.
+     - high
+     - Re-proof stage by stage (plan, section 3).
+     - elgen's re-proof on elMUX2B_1 inside its budget
+     - open: issue 14
+   * - DR28
+     - Enumerating placements does not scale (about 3,000 at 14 sites, 4,237,440 at 15).
+     - high
+     - The master holds the contact rule; cuts and the bound carry the search (plan, section 3).
+     - the generator's report (routing calls, cuts) for each cell
+     - partly met: the routing bench's device-level master holds the contact rule
+       (``python/elbrix/routing``); open: issue 14
+   * - DR29
+     - "The number of placements" is not defined, and two correct solvers could disagree on it.
+     - medium
+     - The solvers compare the levels only.
+     - the peer's comparison (``make peer``), which compares levels and nothing else
+     - met
+   * - DR30
+     - A one-finger mux misses the boost row at ss (0.152 V), and the two-finger cell had no solve.
+     - high
+     - Two-finger pass transistors (MN0A and MN0B, MN1A and MN1B), 16 devices.
+     - ``cells/elMUX2B_1/elMUX2B_1.cdl``; ``make study`` on the two-finger schematic (least boost
+       0.259 V at ss with the wiring estimate, run 2026-12-20 13:11 UTC)
+     - met on the schematic
+   * - DR31
+     - The access point omits li.3 between a via's landing and the pin's own li1 beside a notch.
+     - medium
+     - A landing leaves no li.3 error against any li1, the pin's own included; elgen's objective and
+       the scorer read the one definition that elgen writes (``elgen --access-json``).
+     - ``tests/cases/access`` acc_dirs pin K in ``make access``, where the scorer and OpenROAD agree
+     - met; the kit cells outside the baseline were not run again
+   * - DR32
+     - A device-level master with the contact rule is too slow on the 16-device mux.
+     - high
+     - Clusters with a fixed order inside (plan, section 3).
+     - the generator's report on elMUX2B_1
+     - open: issue 14; the routing bench's master found no placement at 16 sites and its first at 17
+   * - DR33
+     - A routing call with the placement fixed does not decide in seconds, and it is not known that
+       the model admits any mux layout.
+     - high
+     - Lazy connectivity cuts; one known mux layout as a fixed assignment accepted by both solvers.
+     - ``reports/routing-calls.md``; a known mux layout as a case in ``tests/cases/gen``
+     - partly met: the routing calls decide in seconds (20 of 20 master placements at 26 sites, z3
+       median 3.5 s, ``reports/routing-calls.md``); open: no mux layout is known yet,
+       ``plan:case:mux-known-layout``
+   * - DR34
+     - A cut over edges alone refutes a routable mux: two fingers reach the licon through a touching
+       pair of poly nodes.
+     - high
+     - Components and cuts range over arcs (edges on and touching pairs used).
+     - ``tests/cases/gen/routing/tstNFING_1`` (both solvers, 4 sites, least and sum access 15)
+     - met
+   * - DR35
+     - A cut that names a placement's net holds only for that placement.
+     - high
+     - Every cut is "u does not carry the net, or v does not, or an arc leaving the component carries
+       it", and a cut read back is checked by its form and refused otherwise.
+     - ctest and ``tests/peer/test_cuts.py`` (garbled and wrong-form cuts refused by both readers)
+     - met for the cut's form; the pooled re-proof across placements is issue 14's
+   * - DR36
+     - The winning placement's access bound stays above the best, and its routing is satisfiable.
+     - high
+     - Cut by the core of "access above the best"; each kind of cut checked against its own
+       condition.
+     - elINV_1 and the mux re-proved
+     - open: issue 14
+   * - DR37
+     - Two solvers freezing different sub-layouts of equal value solve different problems.
+     - medium
+     - elgen writes the sub-layout into the problem file; both read it.
+     - elXOR3_1 and elEQ2_1 in their issues
+     - open: ``plan:cell:elXOR3_1``, ``plan:cell:elEQ2_1``
+   * - DR38
+     - The generator row cannot hold with the measured figures.
+     - medium
+     - The generator row is a listed figure until the new scheme is measured on both solvers.
+     - the routing-call table (``reports/routing-calls.md``) and issue 14's report
+     - open: issue 14
+   * - DR39
+     - Lazy cuts with CP-SAT re-solve from nothing each round and do not decide in seconds.
+     - medium
+     - Lazy cuts in z3, which is incremental; the peer keeps the encoding its routing calls measure
+       faster.
+     - ``reports/routing-calls.md`` (both solvers, both encodings)
+     - met: on 20 placements of elMUX2B_1 at 26 sites z3 with cuts decided all 20 (median 3.5 s), the
+       peer's flow all 20 (median 5.0 s) and its cuts all 20 (median 6.8 s); ranks decided none within
+       an rlimit count of 100,000,000 (``reports/routing-calls.md``, 2026-12-20). The peer keeps the
+       flow.
+   * - DR40
+     - A master blind to routing proposes placements that do not route, and it is not known that
+       the model admits the cell.
+     - high
+     - A density bound in the master (issue 14); the known mux layout shows the model admits it.
+     - the known layout; the master's placements routed in issue 14
+     - open: no mux layout is known yet (``plan:case:mux-known-layout``); every one of the 20 master
+       placements at 26 sites is unroutable, decided by all three deciding encodings
 
 The 2-core run is ``taskset -c 0,1 bash .ci/run`` on a clean clone of 286b7a6 with ``shared/``
 beside it and an empty HOME, on 2026-12-19 (an 8-core machine pinned to 2 cores). It took 7 min
@@ -306,7 +432,8 @@ The select-edge study of elMUX2B_1
 ==================================
 
 The study answers DR1, DR2, DR16, DR18, DR19 and DR20 on the schematic. It is ``make study``
-(``reports/mux2b-study.md``, 8 cores, 2026-12-20). The bench is mux2b_boost, run by
+(``reports/mux2b-study.md``, ``python -m elbrix.bench.study --jobs 4`` on 8 cores, 2026-12-20
+13:11 UTC, on the two-finger schematic of DR30). The bench is mux2b_boost, run by
 ``signoff run signoff/elbrix.toml -D set=central`` on the schematic. Severity and state are in the
 plan's review above.
 
@@ -318,15 +445,15 @@ plan's review above.
      - case in the study
      - what the study did and measured
    * - DR1
-     - S rising with A1 = 1 held: the thesis circuit leaves M at 0.49 V (tt) and 0.31 V (ss) 3 ns later,
+     - S rising with A1 = 1 held: the thesis circuit leaves M at 0.51 V (tt) and 0.32 V (ss) 3 ns later,
        and X never rises. A Keeper on M, or a restorer with p/n = 1, leaves the same case failing.
      - pfet halves MQ0 and MQ1 (gates S and SB) beside the pass transistors take M to the selected
        input's rail after any select edge. The Trimmer's gate stays at R, and no Keeper is needed.
        Settle error 0.0 % and swing 100 % at tt and ss over every history, and signoff meets
        mux2b_settle and mux2b_swing on the schematic.
    * - DR2
-     - The gate node's memory: the A1 rise after a settled start takes 123.9 ps (tt) and 192.0 ps
-       (ss). 0.1 ns after a select edge it takes 160.6 ps and 246.8 ps, 30 % and 29 % slower.
+     - The gate node's memory: the A1 rise after a settled start takes 112.6 ps (tt) and 177.9 ps
+       (ss). 0.1 ns after a select edge it takes 165.7 ps and 266.5 ps, 47 % and 50 % slower.
      - No change to the circuit yet. Liberty will hold the settled start, and the slower histories
        are a listed miss for the circuit.
    * - DR16
@@ -334,8 +461,11 @@ plan's review above.
      - The boost window ends when R has fallen by 10 % of VDD. A twin of the cell, with each
        measured rising edge held back one step, takes off the Isolator's own charging after a select
        edge. In ``tests/bench/test_boost.py`` a 0.05 V coupling followed by the Trimmer's pull to
-       1.8 V reads 0.05 V. Charge sharing agrees with the bench's boost to 1.00 (tt) and 1.07 (ss)
-       (the study's hand checks).
+       1.8 V reads 0.05 V. On the two-finger schematic the bench's boost is 1.36 (tt) and 1.52 (ss)
+       times the charge-sharing figure (the study's hand checks; it was 1.00 and 1.07 with one
+       finger). That is inside a factor of 2 but not within 10 %, because the check averages only
+       the two ends of shares that change fivefold over the window; it is a listed miss
+       (``plan:case:boost-hand-check``).
    * - DR18
      - Swing taken as max minus min hides a degraded select edge.
      - Lowest settled high less highest settled low over every settle point, and a level on the
@@ -344,15 +474,16 @@ plan's review above.
    * - DR19
      - The floor VDD-VP exists only just after a select edge.
      - Data edges 0.1, 0.3 and 1 ns after each select edge, both senses, and VP from the lowest
-       pre-edge level. The floor is 0.79 V (tt) and 0.48 V (ss) with the wiring estimate, 0.1 ns
+       pre-edge level. The floor is 0.73 V (tt) and 0.44 V (ss) with the wiring estimate, 0.1 ns
        after S falls. The Isolator-alone transient is within 0.04 V of the bench's gate at 0.1, 0.3
-       and 1 ns. The least boost is always one of these histories: 0.243 V (tt) and 0.152 V (ss).
-       The headroom to 2VDD-VP at ss is -0.049 V on the bare schematic.
+       and 1 ns. The least boost is always one of these histories: 0.394 V (tt) and 0.259 V (ss).
+       The headroom to 2VDD-VP at ss is -0.174 V on the bare schematic.
    * - DR20
      - The schematic lacks half the gate node's capacitance.
      - Every CDL device carries ad, as, pd and ps. The study adds a wiring estimate and runs once more
-       with the gate's non-coupling capacitance (0.84 fF tt, 0.95 fF ss) added again. With it
-       doubled the least boost is 0.112 V (tt) and 0.066 V (ss), so the circuit is not accepted yet.
+       with the gate's non-coupling capacitance (0.89 fF tt, 1.00 fF ss with two fingers) added
+       again. With it doubled the least boost is 0.200 V (tt) and 0.118 V (ss), so the circuit is
+       not accepted yet (one finger: 0.112 V and 0.066 V).
 
 Review of the elMUX2B_1 change
 ==============================
@@ -411,7 +542,8 @@ the mux2b_boost definitions) went to one reviewer with the issue's requirements,
      - Fixed: the deck sets reltol 1e-5 and trtol 1. The study runs the deck once more at a 20 ps
        largest step and reports the difference. The bare schematic's 1.968 V, listed as unmet before,
        was this error.
-     - ``reports/mux2b-study.md`` (bare schematic, step check); signoff on the schematic: 1.927 V
+     - ``reports/mux2b-study.md`` (bare schematic, step check): 1.858 V at tt on the two-finger
+       schematic, the same deck as signoff's, run 2026-12-20 13:11 UTC
    * - M6
      - The floor row cannot fail. Each peak lies at or above its own edge's start, and the floor is the
        lowest start.
@@ -473,3 +605,96 @@ A pin that loses every point in a block shows in the block's router violation co
 Our sky130_fd_sc_hd baseline (``reports/access.md``) counts few on-track points on the kit's input
 pins (5 of 14 at two or more), because many kit pins lie between the li1 tracks at x = 0.23 + 0.46 i.
 OpenROAD reaches them at half-track and centre points, which the on-track figure leaves out.
+
+Review of the routing change
+============================
+
+The routing change (lazy connectivity cuts in elgen, met1 rises and strip landings in the grid, fixed
+assignments, the peer's cuts and routing calls) went to one reviewer with the issue's requirements,
+the changed plan (*Elbrix architecture*, sections 2, 3, 4 and 11) and ``src/problem-format.md``
+only. Five findings, each with the failing case; two more came up while the work was built (W1,
+W2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, state
+   * - R1
+     - Vias on adjacent access rows of one track, joined by a rise, were allowed, though their mcons
+       stand 0.17 um apart (ct.2, 0.19 um) and the pads beside a rise break m1.2.
+     - high
+     - Fixed: vias on adjacent rows of one track always clash, and the problem builder refuses a
+       template where they would not (``src/problem.cpp``).
+     - ``tests/peer/test_families.py`` ("via pads on one track", with and without a rise, just past
+       and at the limit); KLayout deck clean on elINV_1 and elCONB_1 as solved again
+   * - R2
+     - Wires and rises could close a met1 ring around a hole under m1.7 (0.14 um2): elINV_1's and
+       elCONB_1's optimum held a 1 x 1 ring.
+     - high
+     - Fixed: rings of 1 x 1, 2 x 1 and 1 x 2 grid cells are forbidden, from the hole's area
+       against the new rule ``met1_min_hole = 0.14 # m1.7`` in ``tech/elsite.toml``.
+     - elINV_1 and elCONB_1 solved again (``reports/generator.md``); KLayout deck clean
+   * - R3
+     - A ``[routing]`` table with nothing in it was read as a full routing by elgen and as no
+       routing by the peer, so the two decided different problems.
+     - medium
+     - Fixed: both readers refuse ``[routing]`` without ``[routing.nets]``.
+     - ``tests/cases/gen/routing/garbled/empty_routing.toml`` in ``tests/peer/test_routing_cases.py``
+   * - R4
+     - There was no known mux layout yet, so "the model admits the mux" rested on nothing.
+     - high
+     - None yet. Blocks of the mux solved by elgen as sub-cells compose, with the rest of the routing
+       decided by elgen, into five of the six blocks (22 and 21 sites), but every way tried of adding
+       the sixth at 26 to 28 sites was refused or left undecided (below).
+     - open: ``plan:case:mux-known-layout``
+   * - R5
+     - The peer's default encoding (flow) was justified by elINV_1 and elCONB_1 alone, where the
+       issue asks for the mux's routing calls.
+     - medium
+     - Fixed: the routing bench was run on elMUX2B_1 (20 master placements at 26 sites, four
+       encodings). The flow decided each call in a median of 5.0 s and the cuts in 6.8 s, so the peer
+       keeps the flow, and ``src/problem-format.md`` now gives these figures.
+     - ``reports/routing-calls.md``
+   * - W1
+     - The grid had no met1 between two access rows on one track and no via landing on a short li1
+       strip: a buffer of two inverters (tstRO in the mux's derivation) took 5 sites where the
+       template allows 4.
+     - medium
+     - Fixed: met1 rises (``rise:j:i``, reaching ``rise_end = 0.07`` um past both rows, m1.1 wide)
+       and a via landing on li1 bars of any length that meet li.6 with the nodes beside them.
+     - ``tests/peer/test_access_geometry.py`` (hand-derived access points with rises);
+       ``tests/peer/test_families.py`` (via landing, li.6)
+   * - W2
+     - The peer's reader of fixed assignments dropped the nets of nodes that the problem itself
+       fixes, so it refused tstNFING_1's solution that elgen accepted.
+     - high
+     - Fixed: fixed nodes keep their net in both readers.
+     - ``tests/peer/test_routing_cases.py`` (tstNFING_1 accepted by both)
+
+The known mux layout was searched for as follows, on 2026-12-20, with a build of elgen that also
+takes a partial fixed assignment (the listed nodes, edges and flags fixed, the rest free); that build
+was a scratch copy and is not kept. Blocks of the mux were first solved by elgen as cells of their
+own: the S inverter (3 sites), one side's Isolator and Trimmer (4), one side's pass transistors and
+pfet half (5), the restorer with the output inverter (5, and 4 without the rows reserved), and one
+side's Isolator, Trimmer and pass devices together (9). Then:
+
+- All six blocks side by side at 25 to 30 sites, in more than twenty orders, mirrorings and gaps,
+  with the blocks' routing or only their li1 fixed and every other shape free: refused after 72 to
+  1,238 s, or undecided when stopped after 10 to 60 minutes of one core.
+- One block at a time, the li1 of the step before fixed and met1 free: five of the six blocks
+  route together (the S inverter, side 0, pass 0 and the restorer with pass 1 at 22 sites in 16.5 s,
+  or with side 1 at 21 sites in 69 to 176 s), and so does everything but side 1 with its 4 or 6 sites
+  kept free (26 and 28 sites, 110 to 652 s). Adding the sixth block was refused (390 to 1,781 s)
+  or undecided when stopped after 20 to 60 minutes, in every way tried.
+- Three whole placements of that family as routing calls of the committed elgen (placement only,
+  rlimit count 1,000,000,000): undecided when stopped after 14, 49 and 55 minutes; the peer's flow
+  on one of them was undecided when stopped after 48 minutes.
+
+The steps that fail are those where the last block needs two nets from the far end of the cell,
+across blocks whose li1 is already fixed. In every order of the six blocks some boundary is crossed
+by four of the nets S, SB, R, M, G0 and G1, which share five met1 rows with the pins' access points.

@@ -114,18 +114,29 @@ std::string emit_spice(const CellSpec& C, const Netlist& N, const Problem& P, co
     return o.str();
 }
 
-std::string emit_report(const CellSpec& C, const Problem& P, const Solution& S, const Layout& L) {
+std::string emit_report(const CellSpec& C, const Problem& P, const Solution& S, const Layout* L) {
     std::ostringstream o;
     char secs[32];
     std::snprintf(secs, sizeof secs, "%.3f", S.seconds);
     o << "{\n  \"generated_by\": \"elgen\",\n  \"cell\": \"" << C.name << "\",\n";
-    o << "  \"sites\": " << S.sites << ",\n  \"width_um\": " << fmt_um(L.width) << ",\n  \"height_um\": " << fmt_um(L.height) << ",\n";
-    char area[32];
-    std::snprintf(area, sizeof area, "%.4f", static_cast<double>(L.width) * static_cast<double>(L.height) / 1e6);
-    o << "  \"area_um2\": " << area << ",\n  \"levels\": [";
+    if (!S.result.empty()) o << "  \"result\": \"" << S.result << "\",\n";
+    if (!S.core.empty()) {
+        o << "  \"core\": [";
+        for (size_t i = 0; i < S.core.size(); ++i) o << (i ? ", " : "") << "\"" << S.core[i] << "\"";
+        o << "],\n";
+    }
+    o << "  \"sites\": " << S.sites << ",\n";
+    if (L) {
+        char area[32];
+        std::snprintf(area, sizeof area, "%.4f", static_cast<double>(L->width) * static_cast<double>(L->height) / 1e6);
+        o << "  \"width_um\": " << fmt_um(L->width) << ",\n  \"height_um\": " << fmt_um(L->height) << ",\n  \"area_um2\": " << area << ",\n";
+    }
+    // The levels of a fixed assignment are those of its solution, not an optimum.
+    const bool proved = S.result.empty() && S.reproof == "unsat";
+    o << "  \"levels\": [";
     for (size_t i = 0; i < S.levels.size(); ++i)
         o << (i ? ", " : "") << "{\"name\": \"" << S.levels[i].name << "\", \"sense\": \"" << S.levels[i].sense
-          << "\", \"value\": " << S.levels[i].value << ", \"proved\": " << (S.reproof == "unsat" ? "true" : "false") << "}";
+          << "\", \"value\": " << S.levels[i].value << ", \"proved\": " << (proved ? "true" : "false") << "}";
     o << "],\n  \"reproof\": \"" << S.reproof << "\",\n  \"access\": {";
     size_t i = 0;
     for (auto& [pin, pts] : S.access) {
@@ -134,11 +145,13 @@ std::string emit_report(const CellSpec& C, const Problem& P, const Solution& S, 
         o << "]";
     }
     o << "},\n  \"devices\": [";
-    for (size_t d = 0; d < P.devices.size(); ++d)
+    for (size_t d = 0; d < S.place.size(); ++d)
         o << (d ? ", " : "") << "{\"name\": \"" << P.devices[d].device->name << "\", \"row\": \"" << P.devices[d].row
           << "\", \"gate_column\": " << P.devices[d].places[S.place[d]].gate_column << ", \"flip\": " << (S.flip[d] ? "true" : "false") << "}";
     o << "],\n  \"problem\": {\"nodes\": " << P.nodes.size() << ", \"edges\": " << P.edges.size() << ", \"flags\": " << P.flags.size()
-      << ", \"touch\": " << P.touch.size() << ", \"clauses\": " << P.clauses.size() << "},\n  \"rlimit_given\": " << S.rlimit_given << ",\n  \"rlimit_count_solve\": " << S.rlimit_used
+      << ", \"touch\": " << P.touch.size() << ", \"clauses\": " << P.clauses.size() << "},\n  \"connectivity\": \""
+      << (S.connectivity == Connectivity::cuts ? "cuts" : "ranks") << "\",\n  \"rounds\": " << S.rounds << ",\n  \"cuts\": " << S.cuts.size()
+      << ",\n  \"rlimit_given\": " << S.rlimit_given << ",\n  \"rlimit_count_solve\": " << S.rlimit_used
       << ",\n  \"rlimit_count_reproof\": " << S.rlimit_reproof << ",\n  \"fixed_beforehand\": [],\n";
     o << "  \"seconds\": " << secs << "\n}\n";
     return o.str();

@@ -44,6 +44,7 @@ const std::map<std::string, KitLimit>& kit_limits() {
         {"met1_enc_mcon", {"m1.4", 0.03}},
         {"met1_enc_mcon_end", {"m1.5", 0.06}},
         {"met1_min_area", {"m1.6", 0.083}},
+        {"met1_min_hole", {"m1.7", 0.14}},
     };
     return limits;
 }

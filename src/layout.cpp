@@ -151,6 +151,12 @@ void Logic::metal() {
         const Node &a = P.nodes[P.edges[e].a], &b = P.nodes[P.edges[e].b];
         met1(S.net[P.edges[e].a], {a.x, a.y - wh, b.x, b.y + wh});
     }
+    const Coord end = R.tmpl("rise_end");
+    for (int e : P.kinds.rise) {
+        if (!S.on[e]) continue;
+        const Node &a = P.nodes[P.edges[e].a], &b = P.nodes[P.edges[e].b];
+        met1(S.net[P.edges[e].a], {a.x - wh, a.y - end, b.x + wh, b.y + end});
+    }
 }
 
 void Logic::labels() {

@@ -1,7 +1,11 @@
 // elgen: the Elbrix cell generator.
 //   elgen --rules tech/elsite.toml --cell cells/CELL --out build     solve one cell, write its problem and views
 //   elgen --rules tech/elsite.toml --cell cells/CELL --problem FILE   write the grid problem only
+//   elgen ... --cell cells/CELL --out DIR --fixed FILE                decide a fixed assignment (routing call or known layout)
+//   options of a solve: --connectivity cuts|ranks, --cuts-in FILE (a pool to start from), --cuts-out FILE,
+//   --assignment-out FILE (the solution as a fixed assignment)
 //   elgen --rules tech/elsite.toml --site-lef FILE                    write the SITE LEF
+//   elgen --rules tech/elsite.toml --access-json FILE                 write the checked [access] for the access scorer
 //   elgen --rules tech/elsite.toml --check                            read and check the rule table
 // A missing or garbled input, an unknown result or an unproved optimum writes nothing and exits 1.
 #include <filesystem>
@@ -24,7 +28,7 @@ using namespace elgen;
 namespace {
 
 void write_file(const fs::path& p, const std::string& text) {
-    fs::create_directories(p.parent_path());
+    if (p.has_parent_path()) fs::create_directories(p.parent_path());
     fs::path tmp = p;
     tmp += ".tmp";
     {
@@ -36,14 +40,15 @@ void write_file(const fs::path& p, const std::string& text) {
 }
 
 int usage() {
-    std::cerr << "usage: elgen --rules RULES.toml (--cell cells/CELL (--out DIR | --problem FILE) | --site-lef FILE | --check)\n";
+    std::cerr << "usage: elgen --rules RULES.toml (--cell cells/CELL (--out DIR | --problem FILE) | --site-lef FILE | --access-json FILE | --check)\n";
     return 2;
 }
 
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string rules_path, cell_dir, out_dir, site_lef, problem_only;
+    std::string rules_path, cell_dir, out_dir, site_lef, problem_only, fixed_path, cuts_in, cuts_out, assignment_out, connectivity = "cuts";
+    std::string access_json_path;
     bool check = false;
     for (int i = 1; i < argc; ++i) {
         std::string a = argv[i];
@@ -52,11 +57,18 @@ int main(int argc, char** argv) {
         else if (a == "--cell") cell_dir = next();
         else if (a == "--out") out_dir = next();
         else if (a == "--site-lef") site_lef = next();
+        else if (a == "--access-json") access_json_path = next();
         else if (a == "--problem") problem_only = next();
         else if (a == "--check") check = true;
+        else if (a == "--fixed") fixed_path = next();
+        else if (a == "--connectivity") connectivity = next();
+        else if (a == "--cuts-in") cuts_in = next();
+        else if (a == "--cuts-out") cuts_out = next();
+        else if (a == "--assignment-out") assignment_out = next();
         else return usage();
     }
-    if (rules_path.empty() || (cell_dir.empty() == site_lef.empty() && !check)) return usage();
+    if (rules_path.empty() || (cell_dir.empty() == (site_lef.empty() && access_json_path.empty()) && !check)) return usage();
+    if (connectivity != "cuts" && connectivity != "ranks") return usage();
     try {
         Rules R = read_rules(rules_path);
         if (check) {
@@ -65,6 +77,10 @@ int main(int argc, char** argv) {
         }
         if (!site_lef.empty()) {
             write_file(site_lef, emit_site_lef(R));
+            return 0;
+        }
+        if (!access_json_path.empty()) {
+            write_file(access_json_path, access_json(R));
             return 0;
         }
         if (out_dir.empty() && problem_only.empty()) return usage();
@@ -86,20 +102,43 @@ int main(int argc, char** argv) {
         }
         fs::path out(out_dir);
         write_file(out / "problem" / (name + ".json"), problem_json(P));
-        Solution S = solve(P, C);
+        SolveOptions options;
+        options.connectivity = connectivity == "ranks" ? Connectivity::ranks : Connectivity::cuts;
+        if (!cuts_in.empty()) options.pool = read_cuts(P, cuts_in);
+        Fixed F;
+        if (!fixed_path.empty()) {
+            F = read_fixed(P, fixed_path);
+            options.fixed = &F;
+        }
+        Solution S = solve(P, C, options);
+        if (!cuts_out.empty()) write_file(cuts_out, cuts_json(P, S.cuts));
+        std::cout << "elgen: " << name;
+        if (!S.result.empty()) std::cout << " " << S.result << " at " << S.sites << " sites";
+        else std::cout << " " << S.sites << " sites, re-proof " << S.reproof;
+        if (S.feasible()) {
+            std::cout << ", levels";
+            for (auto& l : S.levels) std::cout << " " << l.name << "=" << l.value;
+        }
+        std::cout << ", rlimit count " << S.rlimit_used << "+" << S.rlimit_reproof << " of " << S.rlimit_given << ", " << S.rounds
+                  << " rounds, " << S.cuts.size() << " cuts, " << S.seconds << " s\n";
+        if (!S.feasible()) {
+            std::cout << "elgen: the unsat core names";
+            for (auto& part : S.core) std::cout << " " << part;
+            std::cout << "\n";
+            write_file(out / "report" / (name + ".json"), emit_report(C, P, S, nullptr));
+            return 3;
+        }
         Layout L = draw(R, C, P, S);
         // The views are built in memory first: a failure above writes none of them.
         std::string mag = emit_mag(R, C, N, L), gds = emit_gds(R, L), lef = emit_lef(R, C, N, L);
-        std::string spice = emit_spice(C, N, P, S), report = emit_report(C, P, S, L);
+        std::string spice = emit_spice(C, N, P, S), report = emit_report(C, P, S, &L);
         write_file(out / "mag" / (name + ".mag"), mag);
         write_file(out / "gds" / (name + ".gds"), gds);
         write_file(out / "lef" / (name + ".lef"), lef);
         write_file(out / "spice" / (name + ".spice"), spice);
         write_file(out / "report" / (name + ".json"), report);
-        std::cout << "elgen: " << name << " " << S.sites << " sites, levels";
-        for (auto& l : S.levels) std::cout << " " << l.name << "=" << l.value;
-        std::cout << ", re-proof " << S.reproof << ", rlimit count " << S.rlimit_used << "+" << S.rlimit_reproof << " of "
-                  << S.rlimit_given << ", " << S.seconds << " s\n";
+        if (!assignment_out.empty())
+            write_file(assignment_out, fixed_toml(P, S, "# Generated by elgen from cells/" + name + ": the solution as a fixed assignment."));
         return 0;
     } catch (const InputError& e) {
         std::cerr << "elgen: " << e.what() << "\n";

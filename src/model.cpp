@@ -1,9 +1,14 @@
 #include "model.hpp"
 
+#include <algorithm>
 #include <chrono>
 #include <map>
 #include <memory>
+#include <numeric>
+#include <set>
 #include <z3++.h>
+
+#include "error.hpp"
 
 namespace elgen {
 
@@ -15,9 +20,10 @@ unsigned long rlimit_count(const z3::stats& st) {
     return 0;
 }
 
-// Boolean encoding: nets one-hot, width in order form, connectivity by ranks (bit-vectors) and
-// parent arcs, objectives as pseudo-Boolean sums. Linear integer flows were tried first and left
-// z3 far past any affordable rlimit on elINV_1.
+// Boolean encoding: nets one-hot, width in order form, objectives as pseudo-Boolean sums, and
+// connectivity either as cuts added while solving or, for comparison, by ranks (bit-vectors) and
+// parent arcs. Linear integer flows were tried first and left z3 far past any affordable rlimit on
+// elINV_1.
 struct Encoding {
     z3::context& c;
     const Problem& P;
@@ -58,12 +64,24 @@ struct Encoding {
         for (auto& pts : per_pin) v.push_back(z3::atleast(pts, t));
         return z3::mk_and(v);
     }
+    z3::expr clause(const Cut& cut) const {
+        z3::expr_vector v(c);
+        v.push_back(!is(cut.u, cut.net));
+        v.push_back(!is(cut.v, cut.net));
+        for (int e : cut.edges) v.push_back(on[e]);
+        for (int b : cut.outside) v.push_back(is(b, cut.net));
+        return z3::mk_or(v);
+    }
+    z3::expr width_is(int w) const { return ge(w) && !ge(w + 1); }
+    // The fixed assignment as named assumptions, so that an unsat core names devices.
+    std::vector<std::pair<std::string, z3::expr>> fixed(const Fixed& F) const;
 
-    void build();
-    void connectivity();
+    void build(Connectivity connectivity);
+    void ranks();
+    void degrees();
 };
 
-void Encoding::build() {
+void Encoding::build(Connectivity connectivity) {
     K = static_cast<int>(P.nets.size());
     V = static_cast<int>(P.nodes.size());
 
@@ -138,7 +156,8 @@ void Encoding::build() {
                 }
         }
 
-    connectivity();
+    if (connectivity == Connectivity::ranks) ranks();
+    else degrees();
 
     // ACCESS POINTS: every signal port needs one; the input pins' are counted.
     std::map<int, z3::expr_vector> of_net;
@@ -170,7 +189,7 @@ void Encoding::build() {
 
 // Every used node but one of each net names a parent: a node of its net, joined by an arc (an
 // edge that is on, or a touching pair of used nodes), with a smaller rank.
-void Encoding::connectivity() {
+void Encoding::ranks() {
     int bits = 1;
     while ((1 << bits) <= V) ++bits;
     std::vector<z3::expr> rank, root;
@@ -205,20 +224,270 @@ void Encoding::connectivity() {
     }
 }
 
+// A consequence of constraint 8 stated up front: a used node of a net that has two or more used
+// nodes has an arc that carries the net. Without it the first solutions hold many one-node pieces,
+// each of which costs a cut.
+void Encoding::degrees() {
+    std::vector<std::vector<int>> edges_at(V), touching(V);
+    for (size_t e = 0; e < P.edges.size(); ++e) {
+        edges_at[P.edges[e].a].push_back(static_cast<int>(e));
+        edges_at[P.edges[e].b].push_back(static_cast<int>(e));
+    }
+    for (auto& [a, b] : P.touch) {
+        touching[a].push_back(b);
+        touching[b].push_back(a);
+    }
+    for (int n = 1; n <= K; ++n) {
+        z3::expr_vector carriers(c);
+        for (int v = 0; v < V; ++v)
+            if (!P.nodes[v].net || P.nodes[v].net == n) carriers.push_back(is(v, n));
+        z3::expr several = c.bool_const(("several_" + std::to_string(n)).c_str());
+        hard.push_back(several == z3::atleast(carriers, 2));
+        for (int v = 0; v < V; ++v) {
+            if (P.nodes[v].net && P.nodes[v].net != n) continue;
+            z3::expr_vector arc(c);
+            arc.push_back(!is(v, n));
+            arc.push_back(!several);
+            for (int e : edges_at[v]) arc.push_back(on[e]);
+            for (int w : touching[v])
+                if (!P.nodes[w].net || P.nodes[w].net == n) arc.push_back(is(w, n));
+            hard.push_back(z3::mk_or(arc));
+        }
+    }
+}
+
+std::vector<std::pair<std::string, z3::expr>> Encoding::fixed(const Fixed& F) const {
+    std::vector<std::pair<std::string, z3::expr>> out;
+    out.emplace_back("width", width_is(F.width));
+    for (size_t d = 0; d < place.size(); ++d) {
+        z3::expr_vector all(c);
+        for (size_t j = 0; j < place[d].size(); ++j) all.push_back(static_cast<int>(j) == F.place[d] ? place[d][j] : !place[d][j]);
+        all.push_back(F.flip[d] ? flip[d] : !flip[d]);
+        out.emplace_back(P.devices[d].device->name, z3::mk_and(all));
+    }
+    if (F.routing) {
+        z3::expr_vector all(c);
+        for (int v = 0; v < V; ++v)
+            for (int n = 1; n <= K; ++n) all.push_back(F.net[v] == n ? is(v, n) : !is(v, n));
+        for (size_t e = 0; e < on.size(); ++e) all.push_back(F.on[e] ? on[e] : !on[e]);
+        for (size_t f = 0; f < flag.size(); ++f) all.push_back(F.flag[f] ? flag[f] : !flag[f]);
+        out.emplace_back("routing", z3::mk_and(all));
+    }
+    return out;
+}
+
+// CONNECTIVITY CUTS
+// The pieces of every net in a solution, over arcs, and one cut for each piece of a net in pieces.
+struct Pieces {
+    const Problem& P;
+    std::vector<int> net;          // per node
+    std::vector<bool> on;          // per edge
+    std::vector<bool> preferred;   // nodes whose net the placement forces
+
+    std::vector<Cut> cuts() const;
+};
+
+// A cut whose inside holds node set `in`, with its arcs.
+Cut make_cut(const Problem& P, int net, int u, int v, const std::vector<bool>& in) {
+    Cut cut;
+    cut.net = net;
+    cut.u = u;
+    cut.v = v;
+    for (size_t w = 0; w < in.size(); ++w)
+        if (in[w]) cut.inside.push_back(static_cast<int>(w));
+    for (size_t e = 0; e < P.edges.size(); ++e)
+        if (in[P.edges[e].a] != in[P.edges[e].b]) cut.edges.push_back(static_cast<int>(e));
+    std::set<int> outside;
+    for (auto& [a, b] : P.touch)
+        if (in[a] != in[b]) outside.insert(in[a] ? b : a);
+    cut.outside.assign(outside.begin(), outside.end());
+    return cut;
+}
+
+std::vector<Cut> Pieces::cuts() const {
+    const int V = static_cast<int>(P.nodes.size());
+    std::vector<int> parent(V);
+    std::iota(parent.begin(), parent.end(), 0);
+    auto find = [&](int a) {
+        while (parent[a] != a) a = parent[a] = parent[parent[a]];
+        return a;
+    };
+    auto join = [&](int a, int b) { parent[find(a)] = find(b); };
+    for (size_t e = 0; e < P.edges.size(); ++e)
+        if (on[e]) join(P.edges[e].a, P.edges[e].b);
+    for (auto& [a, b] : P.touch)
+        if (net[a] && net[b]) join(a, b);
+
+    // Arcs by node, for the bottleneck search.
+    std::vector<std::vector<int>> next(V);
+    for (auto& e : P.edges) {
+        next[e.a].push_back(e.b);
+        next[e.b].push_back(e.a);
+    }
+    for (auto& [a, b] : P.touch) {
+        next[a].push_back(b);
+        next[b].push_back(a);
+    }
+
+    std::map<int, std::map<int, std::vector<int>>> pieces;  // net -> root -> nodes, ascending
+    for (int v = 0; v < V; ++v)
+        if (net[v]) pieces[net[v]][find(v)].push_back(v);
+    std::vector<Cut> out;
+    std::set<std::pair<int, std::vector<int>>> made;
+    auto add = [&](Cut cut) {
+        if (made.insert({cut.net, cut.inside}).second) out.push_back(std::move(cut));
+    };
+    for (auto& [n, by_root] : pieces) {
+        if (by_root.size() < 2) continue;
+        std::vector<const std::vector<int>*> parts;
+        for (auto& [r, nodes] : by_root) parts.push_back(&nodes);
+        // The piece with a fixed node, else the largest, is the anchor; every other piece is cut
+        // against it, and the anchor against the largest of the others.
+        auto rank = [&](const std::vector<int>& nodes) {
+            bool has_fixed = std::any_of(nodes.begin(), nodes.end(), [&](int v) { return P.nodes[v].net != 0; });
+            return std::make_pair(has_fixed, nodes.size());
+        };
+        size_t anchor = 0;
+        for (size_t i = 1; i < parts.size(); ++i)
+            if (rank(*parts[i]) > rank(*parts[anchor])) anchor = i;
+        auto pick = [&](const std::vector<int>& nodes) {
+            for (int v : nodes)
+                if (P.nodes[v].net) return v;
+            for (int v : nodes)
+                if (preferred[v]) return v;
+            return nodes.front();
+        };
+        size_t other = anchor == 0 ? 1 : 0;
+        for (size_t i = 0; i < parts.size(); ++i)
+            if (i != anchor && parts[i]->size() > parts[other]->size()) other = i;
+
+        // Each piece against the anchor: the piece itself as the inside.
+        for (size_t i = 0; i < parts.size(); ++i) {
+            std::vector<bool> in(V, false);
+            for (int v : *parts[i]) in[v] = true;
+            add(make_cut(P, n, pick(*parts[i]), pick(*parts[i == anchor ? other : anchor]), in));
+        }
+
+        // And the narrowest crossing between each piece and the anchor: a least cut over unit arcs,
+        // with every piece of the net kept whole and the nodes that cannot take the net left out. Any
+        // inside gives a valid cut; a narrow one tells the solver where the net must cross.
+        std::vector<int> piece(V, -1);
+        for (size_t i = 0; i < parts.size(); ++i)
+            for (int v : *parts[i]) piece[v] = static_cast<int>(i);
+        auto blocked = [&](int v) {
+            return (P.nodes[v].net && P.nodes[v].net != n) || (net[v] && net[v] != n && preferred[v]);
+        };
+        for (size_t i = 0; i < parts.size(); ++i) {
+            if (i == anchor) continue;
+            // Unit capacities on both directions of every arc; a piece is one vertex.
+            auto vertex = [&](int v) { return piece[v] >= 0 ? V + piece[v] : v; };
+            const int source = V + static_cast<int>(i), sink = V + static_cast<int>(anchor);
+            std::map<std::pair<int, int>, int> flow;
+            std::vector<std::vector<int>> adjacent(V + parts.size());
+            for (int a = 0; a < V; ++a) {
+                if (blocked(a)) continue;
+                for (int b : next[a]) {
+                    if (blocked(b) || vertex(a) == vertex(b)) continue;
+                    adjacent[vertex(a)].push_back(vertex(b));
+                }
+            }
+            auto residual = [&](int a, int b) { return 1 - flow[{a, b}] + flow[{b, a}]; };
+            auto reach = [&](int from, std::vector<int>& via) {
+                std::vector<bool> seen(adjacent.size(), false);
+                std::vector<int> queue{from};
+                seen[from] = true;
+                via.assign(adjacent.size(), -1);
+                for (size_t q = 0; q < queue.size(); ++q)
+                    for (int b : adjacent[queue[q]])
+                        if (!seen[b] && residual(queue[q], b) > 0) {
+                            seen[b] = true;
+                            via[b] = queue[q];
+                            queue.push_back(b);
+                        }
+                return seen;
+            };
+            std::vector<int> via;
+            for (int rounds = 0; rounds < 64; ++rounds) {
+                if (!reach(source, via)[sink]) break;
+                for (int b = sink; b != source; b = via[b]) {
+                    int a = via[b];
+                    if (flow[{b, a}] > 0) --flow[{b, a}];
+                    else ++flow[{a, b}];
+                }
+            }
+            std::vector<bool> side = reach(source, via);
+            if (side[sink]) continue;  // wider than the search goes: the piece's own cut stands
+            std::vector<bool> in(V, false);
+            for (int v = 0; v < V; ++v) in[v] = !blocked(v) && side[vertex(v)];
+            add(make_cut(P, n, pick(*parts[i]), pick(*parts[anchor]), in));
+        }
+    }
+    return out;
+}
+
 }  // namespace
 
-Solution solve(const Problem& P, const CellSpec& C) {
+void check_cut(const Problem& P, const Cut& cut, const std::string& where) {
+    const int V = static_cast<int>(P.nodes.size()), K = static_cast<int>(P.nets.size());
+    auto refuse = [&](const std::string& why) { throw InputError(where, 0, why); };
+    if (cut.net < 1 || cut.net > K) refuse("net " + std::to_string(cut.net) + " is out of range");
+    auto ascending = [&](const std::vector<int>& list, int size, const char* name) {
+        for (size_t i = 0; i < list.size(); ++i) {
+            if (list[i] < 0 || list[i] >= size) refuse(std::string(name) + " holds " + std::to_string(list[i]) + ", out of range");
+            if (i && list[i] <= list[i - 1]) refuse(std::string(name) + " is not ascending");
+        }
+    };
+    ascending(cut.inside, V, "inside");
+    ascending(cut.edges, static_cast<int>(P.edges.size()), "edges");
+    ascending(cut.outside, V, "outside");
+    if (cut.u < 0 || cut.u >= V || cut.v < 0 || cut.v >= V) refuse("u or v is out of range");
+    std::vector<bool> in(V, false);
+    for (int v : cut.inside) in[v] = true;
+    if (!in[cut.u]) refuse("u is not inside");
+    if (in[cut.v]) refuse("v is inside");
+    std::vector<int> edges;
+    for (size_t e = 0; e < P.edges.size(); ++e)
+        if (in[P.edges[e].a] != in[P.edges[e].b]) edges.push_back(static_cast<int>(e));
+    std::set<int> outside;
+    for (auto& [a, b] : P.touch)
+        if (in[a] != in[b]) outside.insert(in[a] ? b : a);
+    if (edges != cut.edges) refuse("edges differ from the edges that leave inside");
+    if (std::vector<int>(outside.begin(), outside.end()) != cut.outside) refuse("outside differs from the touching pairs that leave inside");
+}
+
+Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options) {
     auto t0 = std::chrono::steady_clock::now();
     Solution S;
     S.rlimit_given = C.rlimit;
+    S.connectivity = options.connectivity;
     z3::set_param("smt.random_seed", 0);
     z3::set_param("sat.random_seed", 0);
     z3::context c;
     Encoding E(c, P);
-    E.build();
+    E.build(options.connectivity);
+    const bool lazy = options.connectivity == Connectivity::cuts;
+    for (size_t i = 0; i < options.pool.size(); ++i) check_cut(P, options.pool[i], "cut pool, cut " + std::to_string(i));
+    S.cuts = options.pool;
 
-    // Lexicographic, level by level on one finite-domain solver: each level's optimum is the last
-    // satisfiable bound, and the unsatisfiable bound after it is its proof.
+    // Nodes whose net the placement forces are the best ends of a cut.
+    auto preferred = [&](const z3::model& m) {
+        std::vector<bool> out(P.nodes.size(), false);
+        for (size_t d = 0; d < P.devices.size(); ++d)
+            for (size_t j = 0; j < P.devices[d].places.size(); ++j)
+                if (m.eval(E.place[d][j], true).is_true()) {
+                    const Place& p = P.devices[d].places[j];
+                    out[p.gate_node] = out[p.left_node] = out[p.right_node] = true;
+                }
+        return out;
+    };
+    auto nets_of = [&](const z3::model& m) {
+        std::vector<int> net(E.V, 0);
+        for (int v = 0; v < E.V; ++v)
+            for (int n = 1; n <= E.K; ++n)
+                if (m.eval(E.is(v, n), true).is_true()) net[v] = n;
+        return net;
+    };
+
     // z3 applies rlimit to each check and counts resources across the context: every check gets what
     // is left of the cell's count.
     unsigned long spent = 0;
@@ -229,78 +498,153 @@ Solution solve(const Problem& P, const CellSpec& C) {
         p.set("rlimit", static_cast<unsigned>(C.rlimit - spent));
         s.set(p);
     };
+    // A check counts only once its solution is connected: while a net is in pieces, its cuts join
+    // the pool and the check is repeated under the same bound.
+    std::unique_ptr<z3::model> best;
+    auto check = [&](z3::solver& s, const z3::expr_vector& a, const char* what) {
+        for (;;) {
+            budget(s, what);
+            z3::check_result r = s.check(a);
+            spent = rlimit_count(s.statistics());
+            if (r == z3::unknown)
+                throw SolveError(C.name + ": z3 ended unknown (" + s.reason_unknown() + ") in " + what + " after rlimit count " +
+                                 std::to_string(spent) + " of " + std::to_string(C.rlimit) + "; nothing written");
+            if (r == z3::unsat) return false;
+            z3::model m = s.get_model();
+            std::vector<Cut> cuts;
+            if (lazy) {
+                Pieces pieces{P, nets_of(m), {}, preferred(m)};
+                for (auto& e : E.on) pieces.on.push_back(m.eval(e, true).is_true());
+                cuts = pieces.cuts();
+            }
+            if (cuts.empty()) {
+                best = std::make_unique<z3::model>(m);
+                return true;
+            }
+            ++S.rounds;
+            for (auto& cut : cuts) {
+                s.add(E.clause(cut));
+                S.cuts.push_back(std::move(cut));
+            }
+        }
+    };
     z3::solver sol(c, "QF_FD");
     for (unsigned j = 0; j < E.hard.size(); ++j) sol.add(E.hard[j]);
-    std::unique_ptr<z3::model> best;
-    auto check = [&](const z3::expr& bound) {
+    for (auto& cut : S.cuts) sol.add(E.clause(cut));
+
+    auto truth = [&](const z3::expr& e) { return best->eval(e, true).is_true(); };
+    auto take = [&]() {
+        for (int v = 0; v < E.V; ++v) {
+            int net = 0;
+            for (int n = 1; n <= E.K; ++n)
+                if (truth(E.is(v, n))) net = n;
+            S.net.push_back(net);
+        }
+        for (auto& e : E.on) S.on.push_back(truth(e));
+        for (auto& f : E.flag) S.flag.push_back(truth(f));
+        for (auto& places : E.place) {
+            int at = -1;
+            for (size_t j = 0; j < places.size(); ++j)
+                if (truth(places[j])) at = static_cast<int>(j);
+            S.place.push_back(at);
+        }
+        for (auto& f : E.flip) S.flip.push_back(truth(f));
+        for (auto& [ok, i] : E.points)
+            if (truth(ok)) S.access[P.nets[P.access[i].net - 1]].push_back({P.access[i].x, P.access[i].y});
+    };
+    auto one = [&](const z3::expr& bound) {
         z3::expr_vector a(c);
         a.push_back(bound);
-        budget(sol, "a bound");
-        z3::check_result r = sol.check(a);
-        spent = rlimit_count(sol.statistics());
-        if (r == z3::unknown)
-            throw SolveError(C.name + ": z3 ended unknown (" + sol.reason_unknown() + ") after rlimit count " +
-                             std::to_string(rlimit_count(sol.statistics())) + " of " + std::to_string(C.rlimit) + "; nothing written");
-        if (r == z3::sat) best = std::make_unique<z3::model>(sol.get_model());
-        return r == z3::sat;
+        return a;
     };
+    auto seconds = [&]() { return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(); };
+
+    // A FIXED ASSIGNMENT: one feasibility check
+    if (options.fixed) {
+        const Fixed& F = *options.fixed;
+        // Each part of the assignment stands behind a literal of its own, so that the unsat core of an
+        // infeasible one names the devices (and the width or the routing) that it needs.
+        z3::expr_vector assumed(c);
+        std::vector<std::string> names;
+        for (auto& [name, condition] : E.fixed(F)) {
+            z3::expr label = c.bool_const(("fixed_" + name).c_str());
+            sol.add(z3::implies(label, condition));
+            assumed.push_back(label);
+            names.push_back(name);
+        }
+        bool ok = check(sol, assumed, F.routing ? "the known layout's check" : "the routing call");
+        if (!ok) {
+            z3::expr_vector core = sol.unsat_core();
+            for (unsigned j = 0; j < core.size(); ++j)
+                for (unsigned k = 0; k < assumed.size(); ++k)
+                    if (z3::eq(core[j], assumed[k])) S.core.push_back(names[k]);
+        }
+        S.rlimit_used = spent;
+        S.result = F.routing ? (ok ? "accepted" : "refused") : (ok ? "routed" : "unroutable");
+        S.sites = F.width;
+        if (ok) {
+            take();
+            long least = E.per_pin.empty() ? 0 : -1, sum = 0;
+            for (size_t p = 0; p < E.per_pin.size(); ++p) {
+                long count = 0;
+                for (unsigned j = 0; j < E.per_pin[p].size(); ++j) count += truth(E.per_pin[p][j]);
+                least = least < 0 ? count : std::min(least, count);
+                sum += count;
+            }
+            S.levels = {{"width_sites", F.width, "min"}, {"least_access", least, "max"}, {"sum_access", sum, "max"}};
+        }
+        S.seconds = seconds();
+        return S;
+    }
+
+    // LEVELS
+    // Lexicographic, level by level on one finite-domain solver: each level's optimum is the last
+    // satisfiable bound, and the unsatisfiable bound after it is its proof.
     int best_w = 0;
     for (int k = 1; k <= P.max_sites && !best_w; ++k)
-        if (check(!E.ge(k + 1))) best_w = k;
+        if (check(sol, one(!E.ge(k + 1)), "the width level")) best_w = k;
     if (!best_w) throw SolveError(C.name + ": the grid problem is infeasible at up to " + std::to_string(P.max_sites) + " sites");
     sol.add(!E.ge(best_w + 1));
     int best_least = 0;
     if (!E.per_pin.empty()) {
-        while (check(E.least_at_least(best_least + 1))) ++best_least;
+        while (check(sol, one(E.least_at_least(best_least + 1)), "the least access level")) ++best_least;
         sol.add(E.least_at_least(best_least));
     }
-    auto truth = [&](const z3::expr& e) { return best->eval(e, true).is_true(); };
     int best_sum = 0;
     for (auto& [ok, i] : E.points) best_sum += truth(ok);
     if (!E.per_pin.empty())
-        while (check(z3::atleast(E.all_points, best_sum + 1))) {
+        while (check(sol, one(z3::atleast(E.all_points, best_sum + 1)), "the sum access level")) {
             best_sum = 0;
             for (auto& [ok, i] : E.points) best_sum += truth(ok);
         }
-    S.rlimit_used = rlimit_count(sol.statistics());
+    S.rlimit_used = spent;
     S.sites = best_w;
     S.levels = {{"width_sites", best_w, "min"}, {"least_access", best_least, "max"}, {"sum_access", best_sum, "max"}};
-    for (int v = 0; v < E.V; ++v) {
-        int net = 0;
-        for (int n = 1; n <= E.K; ++n)
-            if (truth(E.is(v, n))) net = n;
-        S.net.push_back(net);
-    }
-    for (auto& e : E.on) S.on.push_back(truth(e));
-    for (auto& f : E.flag) S.flag.push_back(truth(f));
-    for (auto& places : E.place) {
-        int at = -1;
-        for (size_t j = 0; j < places.size(); ++j)
-            if (truth(places[j])) at = static_cast<int>(j);
-        S.place.push_back(at);
-    }
-    for (auto& f : E.flip) S.flip.push_back(truth(f));
-    for (auto& [ok, i] : E.points)
-        if (truth(ok)) S.access[P.nets[P.access[i].net - 1]].push_back({P.access[i].x, P.access[i].y});
+    take();
 
-    // Re-proof in a fresh solver: nothing better than the optimum exists.
+    // RE-PROOF
+    // A fresh solver holds every cut of the pool, each checked by its form, and must find nothing
+    // better than the optimum, taking further cuts while a better solution is in pieces.
     z3::solver again(c, "QF_FD");
     for (unsigned j = 0; j < E.hard.size(); ++j) again.add(E.hard[j]);
+    for (size_t i = 0; i < S.cuts.size(); ++i) {
+        check_cut(P, S.cuts[i], C.name + ": cut " + std::to_string(i));
+        again.add(E.clause(S.cuts[i]));
+    }
     z3::expr narrower = best_w > 1 ? !E.ge(best_w) : c.bool_val(false);
-    z3::expr same_w = E.ge(best_w) && !E.ge(best_w + 1);
     z3::expr better = narrower;
     if (!E.per_pin.empty())
-        better = better || (same_w && (E.least_at_least(best_least + 1) ||
-                                       (E.least_at_least(best_least) && z3::atleast(E.all_points, best_sum + 1))));
+        better = better || (E.width_is(best_w) && (E.least_at_least(best_least + 1) ||
+                                                   (E.least_at_least(best_least) && z3::atleast(E.all_points, best_sum + 1))));
     again.add(better);
-    budget(again, "the re-proof");
-    z3::check_result r2 = again.check();
+    const size_t before = S.cuts.size();
+    const bool found = check(again, z3::expr_vector(c), "the re-proof");
+    for (size_t i = before; i < S.cuts.size(); ++i) check_cut(P, S.cuts[i], C.name + ": cut " + std::to_string(i));
     // z3 counts resources a context, so the re-proof's own count is what it adds to the solve's.
-    S.rlimit_reproof = rlimit_count(again.statistics()) - S.rlimit_used;
-    if (r2 == z3::unknown) throw SolveError(C.name + ": the re-proof ended unknown; nothing written");
-    if (r2 == z3::sat) throw SolveError(C.name + ": the re-proof found a better solution than z3's optimum; nothing written");
+    S.rlimit_reproof = spent - S.rlimit_used;
+    if (found) throw SolveError(C.name + ": the re-proof found a better solution than z3's optimum; nothing written");
     S.reproof = "unsat";
-    S.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    S.seconds = seconds();
     return S;
 }
 

@@ -1,6 +1,8 @@
-// The z3 solve of a grid problem: lexicographic optimum, re-proved in a fresh solver.
+// The z3 solve of a grid problem: lexicographic optimum with lazy connectivity cuts, re-proved in a
+// fresh solver; and the check of a fixed assignment (a routing call or a known layout).
 #pragma once
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -21,6 +23,26 @@ struct AccessPoint {
     Coord x, y;  // nm
 };
 
+// A connectivity cut (src/problem-format.md): net(u) != net or net(v) != net or an arc leaving
+// `inside` carries the net.
+struct Cut {
+    int net = 0, u = 0, v = 0;
+    std::vector<int> inside, edges, outside;  // ascending
+};
+
+enum class Connectivity { cuts, ranks };
+
+// A fixed assignment read from its TOML file: the placement, and optionally every other variable.
+struct Fixed {
+    std::string file;
+    int width = 0;
+    std::vector<int> place;  // per device: index into its places
+    std::vector<bool> flip;
+    bool routing = false;    // every variable fixed
+    std::vector<int> net;    // per node, when routing
+    std::vector<bool> on, flag;
+};
+
 struct Solution {
     int sites = 0;
     std::vector<int> net;       // per node
@@ -31,15 +53,37 @@ struct Solution {
     std::map<std::string, std::vector<AccessPoint>> access;  // per input pin
     std::vector<Level> levels;
     std::string reproof;  // "unsat" when the optimum is proved
+    std::string result;   // a fixed assignment's: routed, unroutable, accepted or refused
     unsigned long rlimit_used = 0, rlimit_reproof = 0, rlimit_given = 0;
+    int rounds = 0;       // checks that ended in a net in pieces
+    std::vector<Cut> cuts;  // the pool at the end
+    std::vector<std::string> core;  // an infeasible fixed assignment's unsat core: device names, width, routing
+    Connectivity connectivity = Connectivity::cuts;
     double seconds = 0;
+    bool feasible() const { return !net.empty(); }
 };
 
 struct SolveError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// Throws SolveError on unknown (effort spent), infeasible or an unproved optimum.
-Solution solve(const Problem& P, const CellSpec& C);
+struct SolveOptions {
+    Connectivity connectivity = Connectivity::cuts;
+    std::vector<Cut> pool;          // cuts to start from, each checked by its form
+    const Fixed* fixed = nullptr;   // a fixed assignment to decide instead of the optimum
+};
+
+// Throws SolveError on unknown (effort spent), infeasible or an unproved optimum. With a fixed
+// assignment it decides feasibility instead, and an infeasible one is a result, not an error.
+Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options = {});
+
+// Cut files and fixed assignments, each refused with an InputError naming the file when it does not
+// have the form of src/problem-format.md.
+void check_cut(const Problem& P, const Cut& cut, const std::string& where);
+std::vector<Cut> read_cuts(const Problem& P, const std::string& path);
+std::string cuts_json(const Problem& P, const std::vector<Cut>& cuts);
+Fixed read_fixed(const Problem& P, const std::string& path);
+// A solution as a fixed assignment of every variable, under a first line of the caller's.
+std::string fixed_toml(const Problem& P, const Solution& S, const std::string& first_line);
 
 }  // namespace elgen

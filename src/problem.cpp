@@ -47,6 +47,7 @@ struct Builder {
     std::map<int, int> licon;                  // poly column -> edge
     std::map<std::pair<int, int>, int> via;    // (level, track) -> edge
     std::map<std::pair<int, int>, int> wire;   // (level, track) -> edge to track + 1
+    std::map<std::pair<int, int>, int> rise;   // (level, track) -> met1 edge to level + 1
     int rail_g = 0, rail_p = 0;
 
     Builder(const Rules& r, const CellSpec& c, const Netlist& n) : R(r), C(c), N(n) {}
@@ -158,15 +159,31 @@ void Builder::geometry() {
     // met1 on the tracks of the access rows: via pads stretched along x (m1.5).
     const Coord vx = R.rule("mcon_size") / 2 + R.rule("met1_enc_mcon_end"), vy = R.rule("mcon_size") / 2 + R.rule("met1_enc_mcon");
     const Coord m1s = R.rule("met1_space"), wire_half = R.rule("met1_width") / 2, rail_m1 = R.tmpl("rail_met1_width") / 2;
-    for (size_t j = 0; j + 1 < rows.size(); ++j)
+    for (size_t j = 0; j + 1 < rows.size(); ++j) {
         if (rows[j + 1] - rows[j] - vy - wire_half < m1s) unsupported("a via pad must keep m1.2 to a wire on the next row");
+        if (rows[j + 1] - rows[j] - R.rule("mcon_size") >= R.rule("mcon_space")) unsupported("vias on adjacent rows of one track are expected to clash (ct.2)");
+    }
     if (rows.front() - vy - rail_m1 < m1s || height - rail_m1 - rows.back() - vy < m1s)
         unsupported("a via pad must keep m1.2 to the rails");
     if (R.tmpl("vert_track_pitch") - 2 * vx < m1s) unsupported("via pads on adjacent tracks must keep m1.2");
+    // A rise is met1 on a track from one access row to the next, reaching rise_end past both.
+    const Coord rise_end = R.tmpl("rise_end");
+    if (R.tmpl("vert_track_pitch") - wire_half - vx < m1s) unsupported("a rise must keep m1.2 to a via pad on the next track");
+    for (size_t j = 0; j + 1 < rows.size(); ++j)
+        if (rows[j + 1] - rows[j] - rise_end - vy < m1s || rows[j + 1] - rows[j] - rise_end - wire_half < m1s)
+            unsupported("a rise must keep m1.2 to a via pad or a wire one row past its end");
+    if (rows.front() - rise_end - rail_m1 < m1s || height - rail_m1 - rows.back() - rise_end < m1s)
+        unsupported("a rise must keep m1.2 to the rails");
     const double pad_area = 2 * vx * 1e-3 * 2 * vy * 1e-3;  // um^2
     const double wire_area = (R.tmpl("vert_track_pitch") - 2 * vx) * 1e-3 * R.rule("met1_width") * 1e-3;
     if (pad_area + wire_area < R.met1_min_area) unsupported("a via pad and one wire must meet m1.6");
+    for (size_t j = 0; j + 1 < rows.size(); ++j)
+        if (pad_area + (rows[j + 1] - rows[j] + rise_end - vy) * 1e-3 * R.rule("met1_width") * 1e-3 < R.met1_min_area)
+            unsupported("a via pad and one rise must meet m1.6");
     if ((2 * hn + 2 * half) * 1e-3 * R.rule("li_width") * 1e-3 < R.li_min_area) unsupported("a via's li1 landing must meet li.6");
+    for (size_t j = 0; j + 1 < rows.size(); ++j)
+        if ((rows[j + 1] - rows[j] + 2 * hn) * 1e-3 * R.rule("li_width") * 1e-3 < R.li_min_area)
+            unsupported("a via's li1 strip to the next row must meet li.6");
 }
 
 void Builder::nets() {
@@ -258,7 +275,7 @@ void Builder::grid() {
             met[{static_cast<int>(j), i}] = add_node("met1:" + std::to_string(j) + ":" + std::to_string(i), Layer::met1, x, rows[j],
                                                     sites_for(x + vx + R.rule("met1_space") / 2), 0, static_cast<int>(j), i);
             int m = static_cast<int>(x / half);
-            if (li.count({static_cast<int>(j), m}) && li.count({static_cast<int>(j), m - 1}) && li.count({static_cast<int>(j), m + 1})) {
+            if (li.count({static_cast<int>(j), m})) {
                 int e = add_edge("via:" + std::to_string(j) + ":" + std::to_string(i), li[{static_cast<int>(j), m}],
                                  met[{static_cast<int>(j), i}], 1);
                 via[{static_cast<int>(j), i}] = e;
@@ -271,6 +288,13 @@ void Builder::grid() {
                              met[{static_cast<int>(j), i + 1}], 1);
             wire[{static_cast<int>(j), i}] = e;
             P.kinds.met1.push_back(e);
+        }
+    for (size_t j = 0; j + 1 < rows.size(); ++j)
+        for (int i = 0; i < tracks; ++i) {
+            int e = add_edge("rise:" + std::to_string(j) + ":" + std::to_string(i), met[{static_cast<int>(j), i}],
+                             met[{static_cast<int>(j) + 1, i}], 1);
+            rise[{static_cast<int>(j), i}] = e;
+            P.kinds.rise.push_back(e);
         }
 }
 
@@ -346,33 +370,74 @@ void Builder::spacing() {
         for (int d : {1, 2})
             if (has(licon, k + d)) clause({O(e, false), O(licon[k + d], false)});
 
-    // MET1: via pads on adjacent rows clash (m1.2); a via needs a wire (m1.6); a wire ends on a via,
-    // so that no met1 is drawn that joins nothing
+    // MET1: vias on adjacent rows of one track clash (ct.2 between their mcons, m1.2 between their pads
+    // beside a rise); a via needs a wire or a rise (m1.6); a met1 node without a via has two met1 edges,
+    // so that no met1 is drawn that ends on nothing
     for (auto& [key, e] : via)
         if (has(via, std::make_pair(key.first + 1, key.second))) clause({O(e, false), O(via[{key.first + 1, key.second}], false)});
     for (auto& [key, n] : met) {
         auto [j, i] = key;
-        Clause wires;
+        Clause around;
         for (int k : {i - 1, i})
-            if (has(wire, std::make_pair(j, k))) wires.push_back(O(wire[{j, k}]));
+            if (has(wire, std::make_pair(j, k))) around.push_back(O(wire[{j, k}]));
+        for (int k : {j - 1, j})
+            if (has(rise, std::make_pair(k, i))) around.push_back(O(rise[{k, i}]));
         Clause no_via = {U(n, false)};
         if (has(via, key)) {
-            Clause c = wires;
+            Clause c = around;
             c.insert(c.begin(), O(via[key], false));
             clause(c);
             no_via.push_back(O(via[key]));
         }
-        for (int k : {i - 1, i}) {
+        for (size_t x = 0; x < std::max<size_t>(around.size(), 1); ++x) {
             Clause c = no_via;
-            if (has(wire, std::make_pair(j, k))) c.push_back(O(wire[{j, k}]));
+            for (size_t y = 0; y < around.size(); ++y)
+                if (y != x) c.push_back(around[y]);
             clause(c);
         }
     }
-    // A via lands on a li1 bar three nodes long (li.6).
+    // MET1 RINGS: wires and rises around a hole under m1.7 never close. The hole's area is taken with
+    // a via pad on every node of the ring, the least it can be.
+    {
+        const Coord w = R.rule("met1_width"), pitch = R.tmpl("vert_track_pitch");
+        const Coord vx = R.rule("mcon_size") / 2 + R.rule("met1_enc_mcon_end"), vy = R.rule("mcon_size") / 2 + R.rule("met1_enc_mcon");
+        for (int a = 1; a <= 3; ++a)
+            for (int b = 1; b + 0 < L; ++b) {
+                for (int j = 0; j + b < L; ++j) {
+                    const double width = (a * pitch - w) * 1e-3, height = (rows[j + b] - rows[j] - w) * 1e-3;
+                    double hole = width * height;
+                    const double corner = (vx - w / 2) * 1e-3 * (vy - w / 2) * 1e-3;
+                    hole -= 4 * corner + 2 * (a - 1) * (2 * vx) * 1e-3 * (vy - w / 2) * 1e-3;
+                    for (int k = 1; k < b; ++k) hole -= 2 * (vx - w / 2) * 1e-3 * (2 * vy) * 1e-3;
+                    if (hole >= R.met1_min_hole) continue;
+                    for (int i = 0; i + a < tracks; ++i) {
+                        Clause open;
+                        for (int k = i; k < i + a; ++k)
+                            for (int row : {j, j + b}) open.push_back(O(wire[{row, k}], false));
+                        for (int k = j; k < j + b; ++k)
+                            for (int track : {i, i + a}) open.push_back(O(rise[{k, track}], false));
+                        clause(open);
+                    }
+                }
+            }
+    }
+
+    // A via lands on li1 that meets li.6: a bar three nodes long with its node anywhere in it, or a
+    // strip up or down to the next row. With the neighbours a = m - 1, b = m + 1, c = m + 2 and
+    // d = m - 2, (a and b) or (b and c) or (a and d) is (a or b) and (a or c) and (b or d).
     for (auto& [key, e] : via) {
-        int m = static_cast<int>(track_x(key.second) / half);
-        clause({O(e, false), U(li[{key.first, m - 1}])});
-        clause({O(e, false), U(li[{key.first, m + 1}])});
+        auto [j, i] = key;
+        int m = static_cast<int>(track_x(i) / half);
+        Clause strip = {O(e, false)};
+        for (int k : {j - 1, j})
+            if (has(vert, std::make_pair(k, m))) strip.push_back(O(vert[{k, m}]));
+        auto node = [&](int at) { return has(li, std::make_pair(j, at)); };
+        for (auto [x, y] : {std::make_pair(m - 1, m + 1), std::make_pair(m - 1, m + 2), std::make_pair(m + 1, m - 2)}) {
+            Clause c = strip;
+            if (node(x)) c.push_back(U(li[{j, x}]));
+            if (node(y)) c.push_back(U(li[{j, y}]));
+            clause(c);
+        }
     }
 }
 
@@ -462,6 +527,11 @@ void Builder::access() {
     for (auto& [key, e] : wire) {
         const Node &a = P.nodes[P.edges[e].a], &b = P.nodes[P.edges[e].b];
         drawn.push_back({e, {2 * a.x, 2 * a.y - across, 2 * b.x, 2 * b.y + across}});
+    }
+    const Coord end = 2 * R.tmpl("rise_end");
+    for (auto& [key, e] : rise) {
+        const Node &a = P.nodes[P.edges[e].a], &b = P.nodes[P.edges[e].b];
+        drawn.push_back({e, {2 * a.x - across, 2 * a.y - end, 2 * b.x + across, 2 * b.y + end}});
     }
     std::sort(drawn.begin(), drawn.end(), [](auto& a, auto& b) { return a.first < b.first; });
 

@@ -66,7 +66,7 @@ struct Access {
 
 // Shapes that an edge or flag stands for, kept by kind for the renderer.
 struct EdgeKinds {
-    std::vector<int> vertical, tie, licon, via, met1;
+    std::vector<int> vertical, tie, licon, via, met1, rise;  // met1: wires along a row; rise: met1 up to the next row
 };
 
 // Template lengths (nm) that the problem was built from, for the renderer.

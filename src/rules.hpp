@@ -11,16 +11,17 @@
 
 namespace elgen {
 
-// A via that pin access tries, with its met1 pad centred on the point.
+// A via that pin access tries, with its met1 pad and li1 landing centred on the point.
 struct AccessVia {
     std::string name;
-    Coord pad_width = 0, pad_height = 0;  // nm
+    Coord pad_width = 0, pad_height = 0;          // nm
+    Coord landing_width = 0, landing_height = 0;  // nm, inside a li1 node
 };
 
 struct Rules {
     std::string file;
     std::map<std::string, Coord> r;       // [rules] lengths in nm
-    double li_min_area = 0, met1_min_area = 0;  // um^2
+    double li_min_area = 0, met1_min_area = 0, met1_min_hole = 0;  // um^2
     std::map<std::string, Coord> t;       // [template] and [rows] lengths in nm
     std::string site_name;
     int max_sites = 0;
@@ -39,5 +40,8 @@ struct Rules {
 
 // Reads and checks the table; throws InputError naming file and line.
 Rules read_rules(const std::string& path);
+
+// The checked [access] definition as JSON in um, the access scorer's only reading of it.
+std::string access_json(const Rules& R);
 
 }  // namespace elgen

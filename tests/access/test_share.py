@@ -6,7 +6,7 @@ import pytest
 from elbrix.access import library, share
 from elbrix.access.lef import AccessError
 
-REPO = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[2]
 ROW = share.ROW
 
 
@@ -49,12 +49,12 @@ def test_no_input_pin_fails():
     assert not ok
 
 
-def test_least_over_orientations_in_both_orders(monkeypatch):
+def test_least_over_orientations_in_both_orders(rule, monkeypatch):
     from elbrix.access import scorer
     for first, second in ((3, 1), (1, 3)):
         by_orient = {"R0": first, "MX": second}
         monkeypatch.setattr(scorer, "score", lambda m, l, r, pins, o: {p: [None] * by_orient[o] for p in pins})
-        found = share.count(["elINV_1"], REPO / "views/lef", REPO / "cells", library.elsite(), library.definition())
+        found = share.count(["elINV_1"], ROOT / "views/lef", ROOT / "cells", library.elsite(), rule)
         assert [c.points for c in found] == [1]
 
 
@@ -70,8 +70,8 @@ def test_pending_rows(tmp_path):
 
 
 def test_input_pins_read_and_refused(tmp_path):
-    assert share.input_pins("elINV_1", REPO / "cells") == ["A"]
-    assert share.input_pins("elCONB_1", REPO / "cells") == []
+    assert share.input_pins("elINV_1", ROOT / "cells") == ["A"]
+    assert share.input_pins("elCONB_1", ROOT / "cells") == []
     (tmp_path / "x").mkdir()
     (tmp_path / "x/x.toml").write_text('inputs = "A"\n')
     with pytest.raises(AccessError, match="list of pin names"):

@@ -29,7 +29,7 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_command_line_fails_without_netlists(tmp_path):
     """The whole command, on a copy of the project's configuration with nothing extracted."""
-    for part in ("signoff/elbrix.toml", "signoff/cells-central.toml", "signoff/boosted.toml",
+    for part in ("signoff/elbrix.toml", "signoff/library.toml", "signoff/cells-central.toml", "signoff/boosted.toml",
                  "spec/elbrix.limits.toml",
                  "spec/central.limits.toml", "cells/elINV_1/elINV_1.toml",
                  "cells/elTAPVPWRVGND_1/elTAPVPWRVGND_1.toml", "cells/elCONB_1/elCONB_1.toml"):

@@ -5,7 +5,7 @@ import pytest
 
 from elbrix.char import CharError, libreader
 
-REPO = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[2]
 GOOD = 'library ("x") { area : 1.5 ; cell ("c") { pin ("A") { direction : input ; } } index_1 ("1, 2") ; }'
 
 
@@ -16,7 +16,7 @@ def test_reads_a_small_library():
 
 
 def test_reads_our_liberty():
-    library = libreader.read(REPO / "views/lib/elbrix__tt_025C_1v80.lib")
+    library = libreader.read(ROOT / "views/lib/elbrix__tt_025C_1v80.lib")
     assert library.one("cell", "elINV_1").one("pin", "A").attributes["direction"] == "input"
 
 
@@ -36,7 +36,7 @@ def test_garbled_liberty_fails(text):
 
 
 def test_every_cut_of_our_liberty_fails():
-    text = (REPO / "views/lib/elbrix__tt_025C_1v80.lib").read_text()
+    text = (ROOT / "views/lib/elbrix__tt_025C_1v80.lib").read_text()
     for cut in range(40, len(text) - 40, max(1, len(text) // 97)):
         with pytest.raises(CharError):
             libreader.parse(text[:cut])

@@ -14,6 +14,7 @@ past li1_rows 's/^li_space          = 0.17 /li_space          = 0.175/' "access 
 past poly_contact_li1 's/^li_enc_licon_end  = 0.08 /li_enc_licon_end  = 0.085/' "poly contact's li1 must start on an access row"
 past poly_pad 's/^licon_enc_poly    = 0.05 /licon_enc_poly    = 0.095/' "poly pad must keep poly.2"
 past via_pads 's/^met1_enc_mcon_end = 0.06 /met1_enc_mcon_end = 0.08 /' "via pads on adjacent tracks must keep m1.2"
-past via_wire 's/^met1_width        = 0.14 /met1_width        = 0.175/' "via pad must keep m1.2 to a wire on the next row"
+# A wider wire needs a rise that reaches half of it past its rows (rise_end), so both move.
+past via_wire 's/^met1_width        = 0.14 /met1_width        = 0.18 /; s/^rise_end = 0.07 /rise_end = 0.09 /' "via pad must keep m1.2 to a wire on the next row"
 past contact_licon 's/^licon_enc_diff_end = 0.06 /licon_enc_diff_end = 0.065/' "licon on the outer access row must fit the narrowest device"
 finish

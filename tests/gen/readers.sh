@@ -49,8 +49,24 @@ plant "unknown stub direction" dir.toml 's/^stub_directions = \["E", "W", "N", "
 plant "stub direction listed twice" dirtwice.toml 's/^stub_directions = \["E", "W", "N", "S"\]/stub_directions = ["E", "W", "E"]/' \
   "stub direction \"E\" is listed twice"
 plant "no stub direction" nodir.toml 's/^stub_directions = \["E", "W", "N", "S"\]/stub_directions = []/' "'stub_directions' must be a list"
+# The landing must fit the li1 node under the point (0.17 square): one 5 nm step past is refused.
+plant "landing one grid step past the li1 node" landing.toml 's/li1_landing = \[0.17, 0.17\] },   # m1.5/li1_landing = [0.175, 0.17] },   # m1.5/' \
+  "via 'L1M1_PR': li1_landing 0.175 x 0.17 does not fit the li1 node under the point \(0.17 square, li.1\)"
+plant "landing one grid step short of the mcon" small.toml 's/li1_landing = \[0.17, 0.17\] },   # li1/li1_landing = [0.17, 0.165] },   # li1/' \
+  "via 'L1M1_PR_R': li1_landing 0.17 x 0.165 does not cover an mcon \(0.17\)"
+plant "via without a landing" nolanding.toml 's/, li1_landing = \[0.17, 0.17\] },   # m1.5/ },   # m1.5/' \
+  "via 'L1M1_PR': 'li1_landing' must be \[width, height\]"
+plant "via with an unknown key" key.toml 's/li1_landing = \[0.17, 0.17\] },   # li1/li1_landng = [0.17, 0.17] },   # li1/' \
+  "via 'L1M1_PR_R': unknown key 'li1_landng'"
 sed '/^\[access\]$/,/^stub_directions/d' "$RULES" > "$WORK/noaccess.toml"
 expect_error "rule table without [access]" "noaccess.toml: table \[access\] is missing" -- --rules "$WORK/noaccess.toml" --check
+
+# The access scorer's definition: written from the library's table, never from a refused one.
+"$ELGEN" --rules "$RULES" --access-json "$WORK/access.json" && head -2 "$WORK/access.json" | grep -q '"generated": "by elgen --access-json' \
+  && ok "the access definition is written, saying that elgen wrote it" || fail "no access definition from the library's table"
+expect_error "access definition from a refused table" "landing.toml:[0-9]+: via 'L1M1_PR': li1_landing" -- \
+  --rules "$WORK/landing.toml" --access-json "$WORK/refused.json"
+[[ ! -e $WORK/refused.json ]] && ok "a refused table writes no access definition" || fail "a refused table wrote $WORK/refused.json"
 
 # CDL: garbled line, missing file, missing .ENDS, a width under the least the models bin.
 make_cell elINV_1 "$CASES/garbled.cdl" "$REPO/cells/elINV_1/elINV_1.toml"

@@ -68,6 +68,16 @@ def test_peer_of_another_problem(tmp_path, capsys):
     assert "cell is 'touch'" in out
 
 
+@pytest.mark.parametrize("connectivity", ["flow", "cuts"])
+def test_agrees_with_either_connectivity(connectivity, tmp_path, capsys):
+    pool = tmp_path / "cuts.json"
+    code, out = compare(capsys, "--problem", HAND, "--report", str(CASES / "report" / "hand.json"),
+                        "--connectivity", connectivity, "--cuts-out", str(pool))
+    assert code == 0
+    assert out.splitlines()[-1] == "peer: hand agrees: width_sites=2 least_access=1 sum_access=2"
+    assert pool.is_file()
+
+
 def test_check_all(tmp_path, capsys):
     code = main(["check-all", "--problems", str(CASES / "problem"), "--reports", str(CASES / "report"),
                  "--out", str(tmp_path), "touch", "hand"])
@@ -76,3 +86,9 @@ def test_check_all(tmp_path, capsys):
     assert "peer: hand agrees: width_sites=2 least_access=1 sum_access=2" in lines
     assert lines[-1] == "peer: 1 of 2 cells fail: touch"
     assert (tmp_path / "hand.json").is_file()
+
+    code = main(["check-all", "--problems", str(CASES / "problem"), "--reports", str(CASES / "report"),
+                 "--out", str(tmp_path), "--connectivity", "cuts", "hand"])
+    assert code == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "peer: all 1 cells agree"
+    assert json.loads((tmp_path / "hand.json").read_text())["connectivity"] == "cuts"

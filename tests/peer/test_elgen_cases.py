@@ -1,6 +1,6 @@
 """The small problems of tests/cases/gen/problems, solved by elgen (z3) and by the peer (CP-SAT).
 
-The optima are worked out from the template in tests/cases/gen/problems/README.md.
+The optima are worked out from the template in "Small grid problems".
 """
 
 import json

@@ -30,7 +30,7 @@ def problems(tmp_path_factory):
     return loaded
 
 
-def exists(problem, nets=(), on=(), flags=()):
+def exists(problem, nets=(), on=(), flags=(), off=(), unused=()):
     encoding = Encoding(problem)
     model = encoding.model
     node = {n.name: v for v, n in enumerate(problem.nodes)}
@@ -42,6 +42,10 @@ def exists(problem, nets=(), on=(), flags=()):
         model.add(encoding.on[edge[name]] == 1)
     for name in flags:
         model.add(encoding.flag[flag[name]] == 1)
+    for name in off:
+        model.add(encoding.on[edge[name]] == 0)
+    for name in unused:
+        model.add(encoding.used[node[name]] == 0)
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = 0
@@ -55,7 +59,17 @@ CASES = [
     ("li1 along a row (li.3)", "elINV_1", {"nets": [("li1:2:6", A), ("li1:2:8", Y)]}, {"nets": [("li1:2:6", A), ("li1:2:9", Y)]}),
     ("poly lines (poly.2)", "elINV_1", {"nets": [("poly:3", A), ("poly:4", Y)]}, {"nets": [("poly:3", A), ("poly:5", Y)]}),
     ("poly licons (licon.2, npc.2)", "elINV_1", {"on": ["licon:2", "licon:4"]}, {"on": ["licon:1", "licon:4"]}),
-    ("via pads on one track (m1.2)", "tstNTIE_1", {"on": ["via:2:1", "via:3:1"]}, {"on": ["via:2:1", "via:4:1"]}),
+    # Vias on adjacent rows of one track clash whatever joins them: their contacts sit 0.17 um apart
+    # (ct.2, 0.19 um), so a rise between the pads does not make them legal (review finding R1).
+    ("via pads on one track (ct.2, m1.2)", "tstNTIE_1", {"on": ["via:2:1", "via:3:1"]},
+     {"on": ["via:2:1", "via:4:1"]}),
+    ("via pads on one track joined by a rise (ct.2)", "tstNTIE_1", {"on": ["via:2:1", "via:3:1", "rise:2:1"]},
+     {"on": ["via:2:1", "rise:2:1"]}),
+    # The via at half-column 6 lands on 0.4 x 0.17 um of li1 (li.6 0.0561 um2): nodes 7 and 8 beside
+    # it reach that; node 7 alone gives 0.285 x 0.17 = 0.048 um2.
+    ("via landing (li.6)", "tstNTIE_1",
+     {"on": ["via:2:1"], "off": ["vert:1:6", "vert:2:6"], "unused": ["li1:2:5", "li1:2:8"]},
+     {"on": ["via:2:1"], "off": ["vert:1:6", "vert:2:6"], "unused": ["li1:2:5"]}),
     ("tall cover below a row (li.3)", "elINV_1", {"flags": ["tall:n:7"], "nets": [("li1:0:7", Y), ("li1:1:9", A)]},
      {"flags": ["tall:n:7"], "nets": [("li1:0:7", Y), ("li1:1:10", A)]}),
     ("wide covers two columns apart (li.3)", "elINV_1",

@@ -6,15 +6,15 @@ import subprocess
 import klayout.db as db
 import pytest
 
-REPO = pathlib.Path(__file__).resolve().parents[2]
-ELGEN = REPO / "build/elgen/elgen"
-RULES = REPO / "tech/elsite.toml"
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+ELGEN = ROOT / "build/elgen/elgen"
+RULES = ROOT / "tech/elsite.toml"
 
 
 def generate(cell, out):
     if not ELGEN.exists():
         pytest.fail(f"{ELGEN} is not built (make elgen)")
-    subprocess.run([str(ELGEN), "--rules", str(RULES), "--cell", str(REPO / "cells" / cell), "--out", str(out)],
+    subprocess.run([str(ELGEN), "--rules", str(RULES), "--cell", str(ROOT / "cells" / cell), "--out", str(out)],
                    check=True, capture_output=True)
     return out / "lef" / f"{cell}.lef"
 

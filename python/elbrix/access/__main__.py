@@ -1,4 +1,4 @@
-"""python -m elbrix.access {score,cross-check,share,baseline}"""
+"""python -m elbrix.access [--definition FILE] {score,cross-check,share,baseline}"""
 
 from __future__ import annotations
 
@@ -10,7 +10,7 @@ from pathlib import Path
 from . import baseline, crosscheck, lef, library, scorer, share
 from .lef import AccessError
 
-REPO = library.REPO
+ROOT = library.ROOT
 
 
 def flow_home() -> Path:
@@ -33,6 +33,8 @@ def unithd() -> library.Library:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m elbrix.access")
+    parser.add_argument("--definition", type=Path, default=library.DEFINITION,
+                        help="the access-point definition that elgen --access-json wrote from the rule table")
     sub = parser.add_subparsers(dest="command", required=True)
 
     p = sub.add_parser("score", help="print each pin's access points from a LEF")
@@ -42,22 +44,22 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("cells", nargs="+")
 
     p = sub.add_parser("cross-check", help="the scorer against OpenROAD's pin access, in R0 and MX")
-    p.add_argument("--views", type=Path, default=REPO / "views/lef")
-    p.add_argument("--tech-lef", type=Path, default=REPO / "build/platform/elsite/lef/sky130_fd_sc_hd.tlef")
+    p.add_argument("--views", type=Path, default=ROOT / "views/lef")
+    p.add_argument("--tech-lef", type=Path, default=ROOT / "build/platform/elsite/lef/sky130_fd_sc_hd.tlef")
     p.add_argument("--kit", action="store_true", help="score sky130_fd_sc_hd cells on unithd rows")
-    p.add_argument("--out", type=Path, default=REPO / "build/access")
+    p.add_argument("--out", type=Path, default=ROOT / "build/access")
     p.add_argument("--jobs", type=int, default=1)
     p.add_argument("cells", nargs="+")
 
     p = sub.add_parser("share", help="the share of input pins with two or more points, against signoff/pending")
-    p.add_argument("--views", type=Path, default=REPO / "views/lef")
-    p.add_argument("--pending", type=Path, default=REPO / "signoff/pending")
+    p.add_argument("--views", type=Path, default=ROOT / "views/lef")
+    p.add_argument("--pending", type=Path, default=ROOT / "signoff/pending")
     p.add_argument("cells", nargs="+")
 
     p = sub.add_parser("baseline", help="the kit baseline report: kit cells on unithd beside Elbrix cells on elsite")
-    p.add_argument("--views", type=Path, default=REPO / "views/lef")
-    p.add_argument("--tech-lef", type=Path, default=REPO / "build/platform/elsite/lef/sky130_fd_sc_hd.tlef")
-    p.add_argument("--out", type=Path, default=REPO / "build/access/baseline")
+    p.add_argument("--views", type=Path, default=ROOT / "views/lef")
+    p.add_argument("--tech-lef", type=Path, default=ROOT / "build/platform/elsite/lef/sky130_fd_sc_hd.tlef")
+    p.add_argument("--out", type=Path, default=ROOT / "build/access/baseline")
     p.add_argument("--jobs", type=int, default=1)
     p.add_argument("--report", type=Path, required=True)
     p.add_argument("--run", required=True, help="the command and date that the report names")
@@ -65,7 +67,7 @@ def main(argv: list[str] | None = None) -> int:
 
     args = parser.parse_args(argv)
     try:
-        rule = library.definition()
+        rule = library.definition(args.definition)
         if args.command == "score":
             lib = unithd() if args.library == "unithd" else library.elsite()
             for name in args.cells:

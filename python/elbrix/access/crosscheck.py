@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -73,6 +74,12 @@ def run_openroad(cell: Cell, library: Library, tracks: Path, orient: str, out_di
         raise AccessError(f"{cell.name} {orient}: openroad ran past {RUN_LIMIT_S} s") from None
     text = done.stdout + done.stderr
     log.write_text(text)
+    # OpenROAD names each LEF's library after its file and skips a LEF whose name is taken (ODB-0229),
+    # which would otherwise surface as a missing MACRO.
+    skipped = re.search(r"ODB-0229\].*library \((.*?)\) already exists", text)
+    if skipped:
+        raise AccessError(f"{cell.name} {orient}: OpenROAD skipped {cell.lef} (ODB-0229, {log}): its file name gives the "
+                          f"library name {skipped.group(1)}, which {cell.tech_lef} took first; rename the cell LEF")
     errors = [line for line in text.splitlines() if line.startswith("[ERROR")]
     if done.returncode != 0 or errors or not out.is_file():
         tail = "\n".join(errors or text.strip().splitlines()[-5:])
@@ -109,8 +116,17 @@ def compare(cell: Cell, macro: lef.Macro, library: Library, rule: Definition, or
             for pin in pins]
 
 
+def check_library_names(cells: list[Cell]) -> None:
+    """A cell LEF named like the technology LEF is skipped by OpenROAD (ODB-0229): refused before any run."""
+    for c in cells:
+        if Path(c.lef).stem == Path(c.tech_lef).stem:
+            raise AccessError(f"{c.name}: {c.lef} and the technology LEF {c.tech_lef} give OpenROAD the same library "
+                              f"name {Path(c.lef).stem}, so it would skip the cell LEF (ODB-0229); rename the cell LEF")
+
+
 def cross_check(cells: list[Cell], library: Library, rule: Definition, tracks: Path, out_dir: Path,
                 jobs: int = 1) -> Outcome:
+    check_library_names(cells)
     macros = {c.name: lef.read_macro(c.lef, c.name) for c in cells}
     outcome = Outcome(bare=[c.name for c in cells if not scorer.signal_pins(macros[c.name])])
     cells = [c for c in cells if c.name not in outcome.bare]

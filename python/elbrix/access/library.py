@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import json
 import os
 import re
 import tomllib
@@ -10,23 +11,26 @@ from pathlib import Path
 
 from .lef import AccessError
 
-REPO = Path(__file__).resolve().parents[3]
-RULES = REPO / "tech/elsite.toml"
+ROOT = Path(__file__).resolve().parents[3]
+RULES = ROOT / "tech/elsite.toml"
+DEFINITION = ROOT / "build/access/definition.json"   # elgen --rules tech/elsite.toml --access-json FILE
+FORMAT = "elbrix access definition 1"
 
 
 @dataclass(frozen=True)
 class Via:
     name: str
-    pad_x: float   # met1 pad half width, um
-    pad_y: float   # met1 pad half height
-    cut: float     # li1 landing half size (li1 encloses mcon by 0)
+    pad_x: float       # met1 pad half width, um
+    pad_y: float       # met1 pad half height
+    landing_x: float   # li1 landing half width
+    landing_y: float   # li1 landing half height
 
 
 @dataclass(frozen=True)
 class Definition:
-    """What makes a point an access point (the rule table's [access])."""
+    """What makes a point an access point (the rule table's [access], as elgen checked and wrote it)."""
     vias: tuple[Via, ...]
-    li1_space: float          # li.3, the landing against other li1
+    li1_space: float          # li.3, the landing against any li1, the pin's own included
     met1_space: float         # m1.2, the pad and the stub against other met1
     met1_width: float         # m1.1, the stub's width
     stub_reach: float         # from the point's centre to the stub's far end
@@ -67,43 +71,64 @@ def _table(path: Path) -> dict:
         raise AccessError(f"{path}: {error}") from None
 
 
-def _number(section: dict, key: str, where: str) -> float:
-    value = section.get(key)
+def _positive(value, what: str) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise AccessError(f"{where}: '{key}' must be a number")
+        raise AccessError(f"{what} must be a number")
     if value <= 0:
-        raise AccessError(f"{where}: '{key}' must be above 0")
+        raise AccessError(f"{what} must be above 0")
     return float(value)
 
 
-def definition(path: Path = RULES) -> Definition:
-    table = _table(path)
-    access, rules = table.get("access"), table.get("rules", {})
-    where = f"{path} [access]"
-    if not isinstance(access, dict):
-        raise AccessError(f"{path}: no [access] section")
-    vias = access.get("vias")
+def _number(section: dict, key: str, where: str) -> float:
+    return _positive(section.get(key), f"{where}: '{key}'")
+
+
+def _halves(entry: dict, key: str, where: str) -> tuple[float, float]:
+    pair = entry.get(key)
+    if not (isinstance(pair, list) and len(pair) == 2):
+        raise AccessError(f"{where}: '{key}' must be [width, height]")
+    return _positive(pair[0], f"{where}: '{key}' width") / 2, _positive(pair[1], f"{where}: '{key}' height") / 2
+
+
+def _keys(found: dict, expected: tuple[str, ...], where: str) -> None:
+    if tuple(found) != expected:
+        raise AccessError(f"{where}: fields {list(found)}, not {list(expected)}")
+
+
+def definition(path: Path = DEFINITION) -> Definition:
+    """The rule table's [access] as elgen checked and wrote it (elgen --access-json); never read from the table."""
+    if not path.is_file():
+        raise AccessError(f"{path}: no such access definition (elgen --rules tech/elsite.toml --access-json {path})")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise AccessError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or not str(data.get("generated", "")).startswith("by elgen"):
+        raise AccessError(f"{path}: not an access definition written by elgen")
+    if data.get("format") != FORMAT:
+        raise AccessError(f"{path}: format {data.get('format')!r}, not {FORMAT!r}")
+    _keys(data, ("generated", "format", "vias", "li1_space", "met1_space", "met1_width", "stub_reach", "stub_directions"), str(path))
+
+    vias = data["vias"]
     if not isinstance(vias, list) or not vias:
-        raise AccessError(f"{where}: 'vias' must be a list of via definitions")
-    cut = _number(rules, "mcon_size", f"{path} [rules]") / 2
+        raise AccessError(f"{path}: 'vias' must be a list of via definitions")
     parsed = []
     for entry in vias:
-        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
-            raise AccessError(f"{where}: each via needs a name")
-        pad = entry.get("met1_pad")
-        if not (isinstance(pad, list) and len(pad) == 2):
-            raise AccessError(f"{where}: via {entry['name']}: 'met1_pad' must be [width, height]")
-        size = dict(zip("xy", pad))
-        parsed.append(Via(entry["name"], _number(size, "x", where) / 2, _number(size, "y", where) / 2, cut))
-    directions = access.get("stub_directions")
-    if not isinstance(directions, list) or not directions or any(d not in ("E", "W", "N", "S") for d in directions):
-        raise AccessError(f"{where}: 'stub_directions' must list some of E, W, N, S")
-    steps = access.get("stub_widths")
-    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
-        raise AccessError(f"{where}: 'stub_widths' must be a whole number above 0")
-    width = _number(rules, "met1_width", f"{path} [rules]")
-    return Definition(tuple(parsed), _number(rules, "li_space", f"{path} [rules]"),
-                      _number(rules, "met1_space", f"{path} [rules]"), width, (steps + 0.5) * width, tuple(directions))
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str) or not entry["name"]:
+            raise AccessError(f"{path}: each via needs a name")
+        where = f"{path}: via {entry['name']}"
+        _keys(entry, ("name", "met1_pad", "li1_landing"), where)
+        parsed.append(Via(entry["name"], *_halves(entry, "met1_pad", where), *_halves(entry, "li1_landing", where)))
+    if len({via.name for via in parsed}) != len(parsed):
+        raise AccessError(f"{path}: a via is listed twice")
+
+    directions = data["stub_directions"]
+    if (not isinstance(directions, list) or not directions or any(d not in ("E", "W", "N", "S") for d in directions)
+            or len(set(directions)) != len(directions)):
+        raise AccessError(f"{path}: 'stub_directions' must list some of E, W, N, S, each once")
+    where = str(path)
+    return Definition(tuple(parsed), _number(data, "li1_space", where), _number(data, "met1_space", where),
+                      _number(data, "met1_width", where), _number(data, "stub_reach", where), tuple(directions))
 
 
 def elsite(path: Path = RULES) -> Library:

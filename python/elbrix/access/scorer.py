@@ -1,10 +1,11 @@
 """The access scorer: on-track access points of a cell's pins, counted from its LEF.
 
 A point (x on a vertical track, y on a met1 track, inside the pin's li1) is an access point of the
-pin when, for one of the vias of the rule table's [access], the via's li1 landing keeps li.3 and its
-met1 pad keeps m1.2 from every other shape of the cell, both lie inside the cell's outline, and a met1
-stub from the point keeps m1.2 in at least one direction. Other shapes are every shape of the cell
-that is not the pin's: other pins, rails included, and obstructions.
+pin when, for one of the vias of the rule table's [access], the via's met1 pad keeps m1.2 from every
+other shape of the cell, its li1 landing leaves no li.3 error against any li1, the pin's own included,
+both lie inside the cell's outline, and a met1 stub from the point keeps m1.2 in at least one
+direction. Other shapes are every shape of the cell that is not the pin's: other pins, rails
+included, and obstructions.
 """
 
 from __future__ import annotations
@@ -36,6 +37,12 @@ def _clear(shape: kdb.Region, others: kdb.Region, space: int) -> bool:
     return shape.separation_check(others, space, False, kdb.Region.Euclidian).is_empty()
 
 
+def _errors(li1: kdb.Region, space: int) -> set[tuple[str, str]]:
+    """Every li.3 error of a pin's li1 shapes, notches inside one shape included."""
+    found = li1.merged().space_check(space, False, kdb.Region.Euclidian)
+    return {tuple(sorted((str(pair.first), str(pair.second)))) for pair in found.each()}
+
+
 def stub(macro: Macro, rule: Definition, x: float, y: float, direction: str) -> kdb.Region:
     half, reach = rule.met1_width / 2, rule.stub_reach
     if direction == "E":
@@ -58,14 +65,22 @@ class Pin:
         self.li1_others = macro.others(name, "li1")
         self.met1_others = macro.others(name, "met1")
         self.outline = _box(macro, 0, 0, macro.width, macro.height)
+        self.own_errors = _errors(self.li1, macro.units(rule.li1_space))
+
+    def landing_keeps_own_pin(self, landing: kdb.Region) -> bool:
+        """The pin's li1 with the landing has no li.3 error that the pin alone lacks."""
+        if (landing - self.li1).is_empty():
+            return True
+        return _errors(self.li1 + landing, self.macro.units(self.rule.li1_space)) <= self.own_errors
 
     def via_fits(self, via: Via, x: float, y: float) -> bool:
         m = self.macro
-        landing = _box(m, x - via.cut, y - via.cut, x + via.cut, y + via.cut)
+        landing = _box(m, x - via.landing_x, y - via.landing_y, x + via.landing_x, y + via.landing_y)
         pad = _box(m, x - via.pad_x, y - via.pad_y, x + via.pad_x, y + via.pad_y)
         if not (landing - self.outline).is_empty() or not (pad - self.outline).is_empty():
             return False
         return (_clear(landing, self.li1_others, m.units(self.rule.li1_space))
+                and self.landing_keeps_own_pin(landing)
                 and _clear(pad, self.met1_others, m.units(self.rule.met1_space)))
 
     def stub_clear(self, x: float, y: float, direction: str) -> bool:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import lef, scorer
 from .lef import AccessError
-from .library import REPO, Definition, Library, elsite
+from .library import ROOT, Definition, Library, elsite
 
 ROW = "plan:figure:access-90pct"
 LEAST_POINTS = 2
@@ -80,7 +80,7 @@ def verdict(counts: list[PinCount], keys: set[str]) -> tuple[bool, list[str]]:
 
 
 def main(args, rule: Definition) -> int:
-    counts = count(args.cells, args.views, REPO / "cells", elsite(), rule)
+    counts = count(args.cells, args.views, ROOT / "cells", elsite(), rule)
     ok, lines = verdict(counts, pending_keys(args.pending))
     print("cell             pin   points (least of R0 and MX)")
     print("\n".join(lines))

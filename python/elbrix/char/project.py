@@ -92,10 +92,17 @@ def pick_corners(corners: list[Corner], names: list[str] | None) -> list[Corner]
 
 
 def load_set_cells(root: Path, set_name: str) -> list[str]:
-    path = root / "signoff" / f"cells-{set_name}.toml"
+    """The [library] cells of both sets, and the cells a set adds with a [[cell]] that has a layout."""
+    path = root / "signoff" / "library.toml"
     cells = read_toml(path).get("library", {}).get("cells")
     if not isinstance(cells, list) or not cells or not all(isinstance(c, str) for c in cells):
         raise CharError(f"{path}: [library] cells is not a list of cell names")
+    extra = root / "signoff" / f"cells-{set_name}.toml"
+    for entry in read_toml(extra).get("cell", []):
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise CharError(f"{extra}: a [[cell]] has no name")
+        if entry.get("layout", None) != "" and entry["name"] not in cells:
+            cells.append(entry["name"])
     return cells
 
 

@@ -5,11 +5,13 @@ import json
 import sys
 from pathlib import Path
 
-from . import compare, problem, report
-from .model import solve
+from . import compare, cuts, fixed, problem, report
+from .model import CONNECTIVITY, DEFAULT_CONNECTIVITY, route, solve
 from .problem import PeerError
 
 EXIT_OPTIMAL, EXIT_FAILED, EXIT_INFEASIBLE = 0, 1, 3
+ROUTE_EXIT = {"routed": EXIT_OPTIMAL, "accepted": EXIT_OPTIMAL, "unroutable": EXIT_INFEASIBLE,
+              "refused": EXIT_INFEASIBLE}
 
 
 def positive(text: str) -> float:
@@ -19,25 +21,43 @@ def positive(text: str) -> float:
     return value
 
 
-def run(grid: problem.Problem, limit: float, out: Path | None) -> dict:
-    result = solve(grid, limit)
+def effort(record: dict) -> str:
+    return (f"deterministic time {record['deterministic_time']:.3g}, {record['seconds']:.2f} s, "
+            f"{record['cuts']} cuts, {record['rounds']} rounds")
+
+
+def write_json(path: Path | None, record: dict):
+    if path:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(record, indent=1) + "\n")
+
+
+def pool_in(grid: problem.Problem, path: Path | None) -> list[cuts.Cut]:
+    return cuts.load(path, grid) if path else []
+
+
+def run(grid: problem.Problem, args, out: Path | None) -> dict:
+    result, pool = solve(grid, args.limit, args.connectivity, pool_in(grid, args.cuts_in))
     for level in result["levels"]:
         value = "-" if level["value"] is None else level["value"]
-        print(f"peer: {grid.cell} {level['name']} {level['sense']} {value} {level['status']} "
-              f"(deterministic time {level['deterministic_time']:.3g}, {level['seconds']:.2f} s)", flush=True)
-    if out:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps(result, indent=1) + "\n")
+        print(f"peer: {grid.cell} {level['name']} {level['sense']} {value} {level['status']} ({effort(level)})",
+              flush=True)
+    write_json(out, result)
+    if args.cuts_out:
+        cuts.write(args.cuts_out, grid, pool)
     return result
 
 
-def check(problem_path: Path, report_path: Path, peer_path: Path | None, out: Path | None, limit: float) -> bool:
+def check(problem_path: Path, report_path: Path, peer_path: Path | None, out: Path | None, args) -> bool:
     cell = problem_path.stem
     try:
         grid = problem.load(problem_path)
         cell = grid.cell
         z3_levels = compare.load_report(report_path, grid)
-        result = compare.load_result(peer_path, grid) if peer_path else run(grid, limit, out)
+        if peer_path:
+            result = compare.load_result(peer_path, grid)
+        else:
+            result = run(grid, args, out)
     except PeerError as error:
         print(f"peer: {cell}: {error}")
         return False
@@ -46,31 +66,59 @@ def check(problem_path: Path, report_path: Path, peer_path: Path | None, out: Pa
     return not lines
 
 
+def routing(args) -> int:
+    try:
+        grid = problem.load(args.problem)
+        assignment = fixed.load(args.fixed, grid)
+        result, pool = route(grid, assignment, args.limit, args.connectivity, pool_in(grid, args.cuts_in))
+    except PeerError as error:
+        print(f"peer: {error}")
+        return EXIT_FAILED
+    print(f"peer: {grid.cell} route {result['result']} ({effort(result)})", flush=True)
+    write_json(args.out, result)
+    if args.cuts_out:
+        cuts.write(args.cuts_out, grid, pool)
+    return ROUTE_EXIT.get(result["result"], EXIT_FAILED)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m elbrix.peer",
                                      description="CP-SAT peer of elgen's grid problem")
     commands = parser.add_subparsers(dest="command", required=True)
     limit = {"type": positive, "default": 60.0, "dest": "limit", "metavar": "X",
-             "help": "deterministic time limit of each level (default 60)"}
+             "help": "deterministic time limit of the whole solve, every level and round (default 60)"}
+    connectivity = {"choices": CONNECTIVITY, "default": DEFAULT_CONNECTIVITY,
+                    "help": f"connectivity as a single-commodity flow or as lazy cuts (default {DEFAULT_CONNECTIVITY})"}
+    pool = {"cuts_in": "a cut file to start from", "cuts_out": "where to write the cuts at the end"}
 
     solve_parser = commands.add_parser("solve", help="solve one problem level by level")
     solve_parser.add_argument("problem", type=Path)
     solve_parser.add_argument("--out", type=Path)
-    solve_parser.add_argument("--max-deterministic-time", **limit)
 
     compare_parser = commands.add_parser("compare", help="compare the optimum with elgen's report")
     compare_parser.add_argument("--problem", type=Path, required=True)
     compare_parser.add_argument("--report", type=Path, required=True)
     compare_parser.add_argument("--peer", type=Path, help="an earlier peer result instead of a new solve")
     compare_parser.add_argument("--out", type=Path)
-    compare_parser.add_argument("--max-deterministic-time", **limit)
 
     all_parser = commands.add_parser("check-all", help="solve and compare each named cell")
     all_parser.add_argument("--problems", type=Path, required=True)
     all_parser.add_argument("--reports", type=Path, required=True)
     all_parser.add_argument("--out", type=Path, required=True)
-    all_parser.add_argument("--max-deterministic-time", **limit)
     all_parser.add_argument("cells", nargs="+")
+    all_parser.set_defaults(cuts_in=None, cuts_out=None)
+
+    route_parser = commands.add_parser("route", help="decide a fixed placement or a fixed layout")
+    route_parser.add_argument("--problem", type=Path, required=True)
+    route_parser.add_argument("--fixed", type=Path, required=True)
+    route_parser.add_argument("--out", type=Path)
+
+    for sub in (solve_parser, compare_parser, all_parser, route_parser):
+        sub.add_argument("--connectivity", **connectivity)
+        sub.add_argument("--max-deterministic-time", **limit)
+    for sub in (solve_parser, compare_parser, route_parser):
+        for dest, text in pool.items():
+            sub.add_argument(f"--{dest.replace('_', '-')}", type=Path, metavar="FILE", help=text)
 
     report_parser = commands.add_parser("report", help="write the generator's effort table")
     report_parser.add_argument("--reports", type=Path, required=True)
@@ -90,20 +138,24 @@ def main(argv: list[str] | None = None) -> int:
         args.out.write_text(text)
         return EXIT_OPTIMAL
 
+    if args.command == "route":
+        return routing(args)
+
     if args.command == "solve":
         try:
-            result = run(problem.load(args.problem), args.limit, args.out)
+            grid = problem.load(args.problem)
+            result = run(grid, args, args.out)
         except PeerError as error:
             print(f"peer: {error}")
             return EXIT_FAILED
         return {"optimal": EXIT_OPTIMAL, "infeasible": EXIT_INFEASIBLE}.get(result["status"], EXIT_FAILED)
 
     if args.command == "compare":
-        return EXIT_OPTIMAL if check(args.problem, args.report, args.peer, args.out, args.limit) else EXIT_FAILED
+        return EXIT_OPTIMAL if check(args.problem, args.report, args.peer, args.out, args) else EXIT_FAILED
 
     failed = [cell for cell in args.cells
               if not check(args.problems / f"{cell}.json", args.reports / f"{cell}.json", None,
-                           args.out / f"{cell}.json", args.limit)]
+                           args.out / f"{cell}.json", args)]
     if failed:
         print(f"peer: {len(failed)} of {len(args.cells)} cells fail: {' '.join(failed)}")
         return EXIT_FAILED

@@ -5,16 +5,25 @@ from itertools import combinations, product
 
 from ortools.sat.python import cp_model
 
+from . import cuts as cutting
+from .fixed import Fixed
 from .problem import PeerError, Problem
 
 LEVELS = (("width_sites", "min"), ("least_access", "max"), ("sum_access", "max"))
 STATUS = {cp_model.OPTIMAL: "optimal", cp_model.FEASIBLE: "feasible",
           cp_model.INFEASIBLE: "infeasible", cp_model.UNKNOWN: "unknown"}
+CONNECTIVITY = ("flow", "cuts")
+DEFAULT_CONNECTIVITY = "flow"
 
 
 class Encoding:
-    def __init__(self, problem: Problem):
+    # With cuts the model leaves out constraint 8 and is exact only under Search, which adds cuts
+    # round by round. The flow is the default here because it is exact on its own.
+    def __init__(self, problem: Problem, connectivity: str = "flow"):
+        if connectivity not in CONNECTIVITY:
+            raise PeerError(f"connectivity {connectivity!r} is not one of {', '.join(CONNECTIVITY)}")
         self.problem = p = problem
+        self.connectivity = connectivity
         self.model = m = cp_model.CpModel()
         nets = range(1, len(p.nets) + 1)
         self.width = m.new_int_var(1, p.max_sites, "width")
@@ -52,7 +61,7 @@ class Encoding:
             m.add_bool_or(self.literals(clause))
 
         # DEVICES
-        self.choice = []
+        self.choice, self.flip = [], []
         for d, device in enumerate(p.devices):
             flip = m.new_bool_var(f"flip_{d}")
             chosen = [m.new_bool_var(f"place_{d}_{k}") for k in range(len(device.places))]
@@ -66,6 +75,7 @@ class Encoding:
                 for clause in place.requires:
                     m.add_bool_or(self.literals(clause)).only_enforce_if(pick)
             self.choice.append(chosen)
+            self.flip.append(flip)
 
         # ROWS
         for d1, d2 in combinations(range(len(p.devices)), 2):
@@ -78,9 +88,10 @@ class Encoding:
                     m.add_bool_or([self.choice[d1][k1].Not(), self.choice[d2][k2].Not()])
 
         # CONNECTIVITY
-        arcs = [(edge.a, edge.b, on) for edge, on in zip(p.edges, self.on)] + [(a, b, None) for a, b in p.touch]
-        for n in nets:
-            self.connect(n, arcs)
+        if connectivity == "flow":
+            arcs = [(edge.a, edge.b, on) for edge, on in zip(p.edges, self.on)] + [(a, b, None) for a, b in p.touch]
+            for n in nets:
+                self.connect(n, arcs)
 
         # ACCESS POINTS
         # A hit implies its conditions but not the converse: both access levels maximise, and a pin
@@ -106,6 +117,38 @@ class Encoding:
         self.total = m.new_int_var(0, len(p.access), "total")
         m.add(self.total == sum(sum(hits) for hits in self.count.values()))
 
+    def fix_width(self, sites: int):
+        domain = self.model.proto.variables[self.width.index].domain
+        domain[0] = domain[1] = sites
+
+    def fix(self, fixed: Fixed):
+        m = self.model
+        self.fix_width(fixed.width)
+        for chosen, flip, places, flipped in zip(self.choice, self.flip, fixed.places, fixed.flips):
+            m.add_bool_and([pick.Not() for k, pick in enumerate(chosen) if k not in places])
+            m.add_bool_and([flip if flipped else flip.Not()])
+        routing = fixed.routing
+        if routing is None:
+            return
+        m.add_bool_and([row[net] for row, net in zip(self.carry, routing.nets)])
+        m.add_bool_and([on if e in routing.edges else on.Not() for e, on in enumerate(self.on)])
+        m.add_bool_and([flag if f in routing.flags else flag.Not() for f, flag in enumerate(self.flag)])
+
+    def add_cut(self, cut: cutting.Cut):
+        carry = self.carry
+        self.model.add_bool_or([carry[cut.u][cut.net].Not(), carry[cut.v][cut.net].Not()]
+                               + [self.on[e] for e in cut.edges] + [carry[b][cut.net] for b in cut.outside])
+
+    def solution(self, solver: cp_model.CpSolver):
+        nets = [next((n for n in range(1, len(row)) if solver.boolean_value(row[n])), 0) for row in self.carry]
+        on = [solver.boolean_value(on) for on in self.on]
+        terminals = set()
+        for device, chosen in zip(self.problem.devices, self.choice):
+            for place, pick in zip(device.places, chosen):
+                if solver.boolean_value(pick):
+                    terminals |= {place.gate_node, place.left_node, place.right_node}
+        return nets, on, frozenset(terminals)
+
     def need_width(self, literal, sites: int):
         if sites > 1:
             self.model.add(self.width >= sites).only_enforce_if(literal)
@@ -116,7 +159,9 @@ class Encoding:
 
     def connect(self, net: int, arcs):
         # Single-commodity flow: the root supplies one unit for each used node of the net and every
-        # used node takes one, on arcs whose ends both carry the net. A fixed node serves as the root.
+        # used node takes one, on arcs whose ends both carry the net. The root is a fixed node of the
+        # net, or else the first device's terminal on the net at its chosen place. A root free to
+        # move multiplies every layout by its number of nodes (elINV_1 took 14 s instead of 3 s).
         m, p = self.model, self.problem
         members = [v for v, node in enumerate(p.nodes) if node.net in (0, net)]
         if not members:
@@ -135,58 +180,159 @@ class Encoding:
                 inflow[head].append(flow)
 
         fixed = [v for v in members if p.nodes[v].net == net]
-        supply = {}
+        anchor = next((d for d, device in enumerate(p.devices)
+                       if net in (device.gate, device.source, device.drain)), None)
+        supply, roots = {}, []
+
+        def root_at(v: int):
+            root = m.new_bool_var(f"root_{net}_{v}")
+            m.add_implication(root, self.carry[v][net])
+            supply[v] = m.new_int_var(0, bound, f"supply_{net}_{v}")
+            m.add(supply[v] == 0).only_enforce_if(root.Not())
+            roots.append(root)
+            return root
+
         if fixed:
             supply[fixed[0]] = m.new_int_var(0, bound, f"supply_{net}")
+        elif anchor is not None:
+            device = p.devices[anchor]
+            picks_at: dict[int, list] = {}
+            for place, pick in zip(device.places, self.choice[anchor]):
+                nodes = ([place.gate_node] if device.gate == net else []) \
+                    + ([place.left_node, place.right_node] if net in (device.source, device.drain) else [])
+                for v in nodes:
+                    picks_at.setdefault(v, []).append(pick)
+            for v, picks in picks_at.items():
+                if v in inflow:
+                    m.add_bool_or(picks).only_enforce_if(root_at(v))
+            m.add_exactly_one(roots)
         else:
-            roots = []
             for v in members:
-                root = m.new_bool_var(f"root_{net}_{v}")
-                m.add_implication(root, self.carry[v][net])
-                supply[v] = m.new_int_var(0, bound, f"supply_{net}_{v}")
-                m.add(supply[v] == 0).only_enforce_if(root.Not())
-                roots.append(root)
+                root_at(v)
             m.add_at_most_one(roots)
         for v in members:
             m.add(sum(inflow[v]) - sum(outflow[v]) == self.carry[v][net] - supply.get(v, 0))
 
 
-def solve(problem: Problem, max_deterministic_time: float) -> dict:
-    encoding = Encoding(problem)
-    model = encoding.model
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = 0
+def access_values(problem: Problem, nets: list[int], on: list[bool]) -> tuple[int, int]:
+    counts = {net: 0 for net in problem.inputs}
+    for point in problem.access:
+        if point.net in counts and nets[point.node] == point.net and not nets[point.met1] \
+                and any(not any(on[e] for e in edges) for edges in point.pads) \
+                and any(not any(on[e] for e in edges) for edges in point.stubs):
+            counts[point.net] += 1
+    return min(counts.values(), default=0), sum(counts.values())
 
-    def attempt(level: dict) -> int:
-        solver.parameters.max_deterministic_time = max(max_deterministic_time - level["deterministic_time"], 0.0)
+
+class Search:
+    # Rounds of CP-SAT on one model, sharing one deterministic budget. With cuts, a solution counts
+    # only once every net is in one piece; until then its cuts are added and the round is repeated.
+    def __init__(self, encoding: Encoding, limit: float, pool=()):
+        self.encoding = encoding
+        self.problem = encoding.problem
+        self.limit = limit
+        self.spent = 0.0
+        self.pool: list[cutting.Cut] = []
+        self.known: set[cutting.Cut] = set()
+        for cut in pool:
+            self.take(cut)
+        self.cuts_in = len(self.pool)
+        self.solver = cp_model.CpSolver()
+        self.solver.parameters.num_workers = 1
+        self.solver.parameters.random_seed = 0
+        self.incumbent: list[int] | None = None  # every variable of the last connected solution
+        self.nets: list[int] = []
+        self.on: list[bool] = []
+
+    def take(self, cut: cutting.Cut) -> bool:
+        if cut in self.known:
+            return False
+        self.known.add(cut)
+        self.pool.append(cut)
+        self.encoding.add_cut(cut)
+        return True
+
+    def round(self, record: dict) -> int:
+        left = self.limit - self.spent
+        if left <= 0:
+            return cp_model.UNKNOWN
+        model = self.encoding.model
+        model.clear_hints()
+        if self.incumbent is not None:
+            hint = model.proto.solution_hint
+            hint.vars.extend(range(len(self.incumbent)))
+            hint.values.extend(self.incumbent)
+        elif self.encoding.connectivity == "cuts":
+            # Until a connected solution is known, an empty layout is hinted: left to itself CP-SAT
+            # scatters islands of nets over the free nodes, and each island costs a round.
+            encoding = self.encoding
+            free = [used for used, node in zip(encoding.used, self.problem.nodes) if not node.net]
+            for variable in free + encoding.on + encoding.flag:
+                model.add_hint(variable, 0)
+        self.solver.parameters.max_deterministic_time = left
         start = time.monotonic()
-        code = solver.solve(model)
-        level["seconds"] += time.monotonic() - start
-        level["deterministic_time"] += solver.deterministic_time
+        code = self.solver.solve(model)
+        record["seconds"] += time.monotonic() - start
+        record["deterministic_time"] += self.solver.deterministic_time
+        record["rounds"] += 1
+        self.spent += self.solver.deterministic_time
         if code == cp_model.MODEL_INVALID:
-            raise PeerError(f"{problem.path}: CP-SAT refuses the model ({model.validate()})")
+            raise PeerError(f"{self.problem.path}: CP-SAT refuses the model ({model.validate()})")
         return code
 
-    def hint():
-        model.clear_hints()
-        for index in range(len(model.proto.variables)):
-            variable = model.get_int_var_from_proto_index(index)
-            model.add_hint(variable, solver.value(variable))
+    def settle(self, record: dict, objective: cp_model.IntVar | None = None) -> int:
+        while True:
+            code = self.round(record)
+            if code not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                return code
+            if objective is not None and code == cp_model.OPTIMAL:
+                # A relaxation's optimum bounds that of every tighter one, so the maximised
+                # objective is capped at it before the next round.
+                domain = self.encoding.model.proto.variables[objective.index].domain
+                domain[1] = min(domain[1], round(self.solver.objective_value))
+            nets, on, terminals = self.encoding.solution(self.solver)
+            found = cutting.build(self.problem, nets, on, terminals)
+            if not found:
+                self.nets, self.on = nets, on
+                self.incumbent = list(self.solver.response_proto.solution)
+                return code
+            if self.encoding.connectivity == "flow":
+                raise PeerError(f"{self.problem.path}: the flow left net {found[0].net} in pieces")
+            for cut in found:
+                if not self.take(cut):
+                    raise PeerError(f"{self.problem.path}: CP-SAT broke a cut of net {cut.net} that it was given")
+            record["cuts"] += len(found)
+
+
+def _level(name: str, sense: str, status: str, proved: bool) -> dict:
+    return {"name": name, "sense": sense, "value": None, "proved": proved, "status": status,
+            "deterministic_time": 0.0, "seconds": 0.0, "rounds": 0, "cuts": 0}
+
+
+def _totals(search: Search, records: list[dict]) -> dict:
+    return {"connectivity": search.encoding.connectivity, "max_deterministic_time": search.limit,
+            "deterministic_time": sum(record["deterministic_time"] for record in records),
+            "seconds": sum(record["seconds"] for record in records),
+            "rounds": sum(record["rounds"] for record in records),
+            "cuts": sum(record["cuts"] for record in records), "cuts_in": search.cuts_in}
+
+
+def solve(problem: Problem, max_deterministic_time: float, connectivity: str = DEFAULT_CONNECTIVITY,
+          pool=()) -> tuple[dict, list[cutting.Cut]]:
+    encoding = Encoding(problem, connectivity)
+    model = encoding.model
+    search = Search(encoding, max_deterministic_time, pool)
 
     # WIDTH
     # Widths are tried upwards as feasibility checks. CP-SAT refutes the small ones in presolve,
     # while minimising w directly can take many times longer to prove the same optimum.
     # The domain of w is narrowed in place, which also holds the level for the next ones.
-    level = {"name": "width_sites", "sense": "min", "value": None, "proved": True, "status": "infeasible",
-             "deterministic_time": 0.0, "seconds": 0.0}
-    domain = model.proto.variables[encoding.width.index].domain
+    level = _level("width_sites", "min", "infeasible", True)
     for sites in range(1, problem.max_sites + 1):
-        domain[0] = domain[1] = sites
-        code = attempt(level)
+        encoding.fix_width(sites)
+        code = search.settle(level)
         if code in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             level.update(value=sites, status="optimal")
-            hint()
             break
         if code != cp_model.INFEASIBLE:
             level.update(proved=False, status=STATUS[code])
@@ -194,20 +340,26 @@ def solve(problem: Problem, max_deterministic_time: float) -> dict:
     levels = [level]
 
     # ACCESS
+    # A level's value counts only from a round whose solution is connected, so an optimum proved
+    # before the last cuts is proved again with them.
     for (name, sense), objective in zip(LEVELS[1:], (encoding.least, encoding.total)):
         if levels[-1]["status"] != "optimal":
             break
+        level = _level(name, sense, "unknown", False)
+        if not problem.inputs or (name == "sum_access" and len(problem.inputs) == 1):
+            # Without inputs both levels are 0, and with one the sum is the least count, held at
+            # its optimum; the solution of the level before stands for either.
+            level.update(value=levels[-1]["value"] if problem.inputs else 0, status="optimal", proved=True)
+            levels.append(level)
+            continue
         model.maximize(objective)
-        level = {"name": name, "sense": sense, "value": None, "proved": False, "status": "unknown",
-                 "deterministic_time": 0.0, "seconds": 0.0}
-        code = attempt(level)
+        code = search.settle(level, objective)
         level.update(status=STATUS[code], proved=code == cp_model.OPTIMAL)
         if code in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            level["value"] = round(solver.objective_value)
+            level["value"] = round(search.solver.objective_value)
         levels.append(level)
         if code == cp_model.OPTIMAL:
             model.add(objective == level["value"])
-            hint()
 
     if len(levels) == len(LEVELS) and levels[-1]["proved"]:
         status = "optimal"
@@ -215,8 +367,29 @@ def solve(problem: Problem, max_deterministic_time: float) -> dict:
         status = "infeasible"
     else:
         status = "unproven"
-    return {"generated_by": "elbrix.peer", "cell": problem.cell, "problem": str(problem.path),
-            "problem_sha256": problem.digest, "status": status,
-            "max_deterministic_time": max_deterministic_time, "levels": levels,
-            "deterministic_time": sum(level["deterministic_time"] for level in levels),
-            "seconds": sum(level["seconds"] for level in levels)}
+    result = {"generated_by": "elbrix.peer", "cell": problem.cell, "problem": str(problem.path),
+              "problem_sha256": problem.digest, "status": status, "levels": levels, **_totals(search, levels)}
+    return result, search.pool
+
+
+def route(problem: Problem, fixed: Fixed, max_deterministic_time: float,
+          connectivity: str = DEFAULT_CONNECTIVITY, pool=()) -> tuple[dict, list[cutting.Cut]]:
+    encoding = Encoding(problem, connectivity)
+    encoding.fix(fixed)
+    search = Search(encoding, max_deterministic_time, pool)
+    record = {"deterministic_time": 0.0, "seconds": 0.0, "rounds": 0, "cuts": 0}
+    code = search.settle(record)
+
+    whole = fixed.routing is not None
+    if code in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        verdict = "accepted" if whole else "routed"
+    elif code == cp_model.INFEASIBLE:
+        verdict = "refused" if whole else "unroutable"
+    else:
+        verdict = "unknown"
+    result = {"generated_by": "elbrix.peer", "cell": problem.cell, "problem": str(problem.path),
+              "problem_sha256": problem.digest, "fixed": str(fixed.path), "result": verdict,
+              **_totals(search, [record])}
+    if verdict in ("routed", "accepted"):
+        result["least_access"], result["sum_access"] = access_values(problem, search.nets, search.on)
+    return result, search.pool

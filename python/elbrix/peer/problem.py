@@ -151,26 +151,36 @@ class _Reader:
                      for i, edge_list in enumerate(lists))
 
 
-def load(path: str | Path) -> Problem:
-    path = Path(path)
-    r = _Reader(path)
+def read_bytes(path: Path) -> bytes:
+    """A file's bytes, or a PeerError that names it."""
     try:
-        raw = path.read_bytes()
+        return path.read_bytes()
     except OSError as error:
         raise PeerError(f"{path}: cannot be read ({error.strerror or error})") from None
+
+
+def read_header(r: _Reader, path: Path, raw: bytes, form: str) -> tuple[dict, str]:
+    """The bytes of a JSON file of the given format: its top object and its cell, after format and
+    generated_by."""
     try:
         top = json.loads(raw)
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise PeerError(f"{path}: not JSON ({error})") from None
     if not isinstance(top, dict):
         r.fail("top level", "is not an object")
-
-    # HEADER
-    form = r.field(top, "format", "")
-    if form != FORMAT:
-        r.fail("format", f"{form!r} is not {FORMAT!r}")
+    found = r.field(top, "format", "")
+    if found != form:
+        r.fail("format", f"{found!r} is not {form!r}")
     r.string(r.field(top, "generated_by", ""), "generated_by")
-    cell = r.string(r.field(top, "cell", ""), "cell")
+    return top, r.string(r.field(top, "cell", ""), "cell")
+
+
+def load(path: str | Path) -> Problem:
+    path = Path(path)
+    r = _Reader(path)
+    raw = read_bytes(path)
+    # HEADER
+    top, cell = read_header(r, path, raw, FORMAT)
     max_sites = r.integer(r.field(top, "max_sites", ""), "max_sites", 1)
     nets = tuple(r.string(name, f"nets[{i}]") for i, name in enumerate(r.array(r.field(top, "nets", ""), "nets")))
     count = len(nets)

@@ -1,7 +1,8 @@
 """Writes the access scorer's test cells (acc_blocked.lef, acc_dirs.lef) on the elsite template.
 
 Each obstruction below names the point that it blocks. Points are on vertical tracks
-x = 0.23 + 0.46 i and met1 tracks y = 0.17 + 0.34 j; a pad is 0.29 x 0.23, a stub reaches 0.49.
+x = 0.23 + 0.46 i and met1 tracks y = 0.17 + 0.34 j; a pad is 0.29 x 0.23, a via's li1 landing
+0.17 x 0.17, a stub reaches 0.49.
 """
 
 from pathlib import Path
@@ -66,11 +67,17 @@ write("acc_blocked", macro("acc_blocked", 12, [
 # pads blocked. H: 1.19 where both pads' corners are 0.10 by 0.13 from an obstruction (0.164 apart),
 # 0.85 legal. J: 1.19 whose only open way is E, where an obstruction stands 0.60 from the point (past
 # 0.42 and m1.2, inside the stub's half-width end extension and m1.2); 1.53's pads blocked, 1.87 legal.
-write("acc_dirs", macro("acc_dirs", 12, [
+# K: a U of li1 whose slot is 0.17 wide (x 6.245 to 6.415, y 0.935 to 1.275), with no metal near, and
+# 3 points. The landings at x = 6.67 lie inside the right leg and the bar, and at (6.21, 0.85) inside
+# the bar. At (6.21, 1.19) the landing (x 6.125 to 6.295) overhangs the left leg's edge (6.245) by 0.05
+# and stands 0.12 from the right leg, a li.3 error against the pin's own li1 for both vias. Its pads
+# and stubs are clean, and a reading that checks the landing against other shapes only counts 4.
+write("acc_dirs", macro("acc_dirs", 15, [
     ("F", [(0.605, 1.105, 0.775, 1.955)]),
     ("G", [(1.985, 0.425, 2.155, 1.275)]),
     ("H", [(2.905, 0.765, 3.075, 1.275)]),
     ("J", [(4.285, 1.105, 4.455, 1.955)]),
+    ("K", [(6.075, 0.765, 6.245, 1.275), (6.075, 0.765, 6.755, 0.935), (6.415, 0.765, 6.755, 1.275)]),
 ], [
     ((0.945, 1.10, 1.20, 1.28), "F 1.19 long pad and E stub, F 1.53 pad corners"),
     ((2.36, 1.12, 2.70, 1.26), "G 1.19 E stub, H 1.19 W stub"),

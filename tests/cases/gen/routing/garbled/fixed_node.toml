@@ -1,0 +1,14 @@
+format = "elbrix-fixed-assignment/1"
+cell = "elINV_1"
+width = 3
+
+[devices]
+MN = { gate_column = 2, flip = true }
+MP = { gate_column = 2, flip = false }
+
+[routing]
+edges = []
+flags = []
+
+[routing.nets]
+VPWR = ["rail:VGND"]

@@ -9,10 +9,11 @@ PMOS Trimmer beside it, and a non-skewed restorer behind. Its cells sit on a den
 The cells are characterised with the project's own ngspice runs and routed in real OpenROAD blocks.
 
 Built today: elINV_1, elTAPVPWRVGND_1 and elCONB_1, with every view, and a small routed block.
-elMUX2B_1, the boosted mux, has its schematic and its bench, mux2b_boost, which signoff runs on the
-schematic until the layout lands. Its select-edge study is `reports/mux2b-study.md`. The thesis's
-switch there gains pfet halves beside the pass transistors, because a live select edge with the new
-data already high would otherwise leave the mux node below the restorer's threshold. What is not
+elMUX2B_1, the boosted mux, has its schematic (two-finger pass transistors, 16 devices) and its bench,
+mux2b_boost, which signoff runs on the schematic until the layout lands; no legal layout of it is
+known yet. Its select-edge study is `reports/mux2b-study.md`. The thesis's switch there gains pfet
+halves beside the pass transistors, because a live select edge with the new data already high would
+otherwise leave the mux node below the restorer's threshold. What is not
 built or not met yet is in `signoff/pending`, the one list of it.
 
 ## Commands
@@ -26,10 +27,22 @@ On a fresh machine of the `chip` kind, as root:
 (a point on a vertical track and a met1 track where a via that OpenROAD's pin access tries fits
 clean and a met1 stub leaves it clean, as the rule table's `[access]` defines them), prints every
 pin under two, and fails when the share of input pins with two or more is under 90 % and
-`signoff/pending` has no row for it, or met while a row remains. Its cross-check places each cell
-alone in a small OpenROAD database, in R0 and in MX, gives each signal pin its own net to a port, runs
-`pin_access` and compares OpenROAD's on-track points with the scorer's, pin by pin, for the library
-and the hand-made cells of `tests/cases/access`. Any difference fails.
+`signoff/pending` has no row for it, or met while a row remains. A via's li1 landing is checked
+against the pin's own li1 too, because a landing past the pin's edge beside a notch of the same pin
+leaves a gap under li.3. The scorer does not read the rule table's `[access]` itself. elgen checks it
+with the rest of the table and writes it to `build/access/definition.json` (`elgen --rules
+tech/elsite.toml --access-json FILE`), and the scorer refuses that file when it is missing or
+garbled. The cross-check places each cell alone in a small OpenROAD database, in R0 and in MX, gives
+each signal pin its own net to a port, runs `pin_access` and compares OpenROAD's on-track points
+with the scorer's, pin by pin, for the library and the hand-made cells of `tests/cases/access`. Any
+difference fails.
+
+elgen adds each net's connectivity lazily: it solves without it, finds each net's pieces and adds a
+cut for each piece until every net connects (*The grid problem*, `src/problem-format.md`, section
+Connectivity cuts). A fixed assignment (`elgen --fixed FILE`) decides one placement, or one whole
+layout, of a cell: elgen exits 0 when it routes or is accepted and draws it with its own emitters, and
+3 when it is unroutable or refused, naming the devices of the unsat core. `python -m elbrix.peer
+route` decides the same file with CP-SAT.
 
 `make peer` solves every cell's grid problem (`build/problem/CELL.json`) again with the CP-SAT peer
 and fails unless it reaches elgen's optimum at every level; it also writes the generator's effort
@@ -37,12 +50,15 @@ table, `build/reports/generator.md`. `make views` copies the built views that ar
 (`views/` and `reports/generator.md`) from `build/`. `.ci/run` is CI: it installs, runs
 `make check`, and prints each stage's time and `signoff/pending`.
 
-Three runs stay outside CI. `make access-baseline` scores and cross-checks eight
+Four runs stay outside CI. `make access-baseline` scores and cross-checks eight
 sky130_fd_sc_hd cells on unithd rows beside every Elbrix cell and writes `reports/access.md`.
-`make study` runs the select-edge study of elMUX2B_1 on its schematic (about 3 minutes on 8 cores)
-and writes `reports/mux2b-study.md`. `make mux2b-trial` is a trial solve
-of elMUX2B_1 through elgen at z3's largest rlimit count (about 50 minutes of one core); its outcome
-is recorded in `reports/mux2b-trial.md`, which the study's report quotes.
+`make study` runs the select-edge study of elMUX2B_1 on its schematic (one ngspice thread per run,
+`--jobs` as many as the machine's cores) and writes `reports/mux2b-study.md`. `make mux2b-trial` is
+a trial solve of elMUX2B_1 through elgen at z3's largest rlimit count (about 50 minutes of one core); its outcome
+is recorded in `reports/mux2b-trial.md`, which the study's report quotes. `make routing-bench
+WIDTH=n` decides a known placement, if one is given (`KNOWN=`), and COUNT placements of a device-level master by four
+routing calls each (elgen with cuts and with ranks, the peer with cuts and with its flow) and writes
+`reports/routing-calls.md`.
 
 ## Sign-off
 
@@ -74,8 +90,8 @@ means that everything that failed is on `signoff/pending`; no release is cut whi
 
 The venv (`requirements.txt`) holds z3-solver (elgen compiles against the wheel's `z3++.h` and links
 its `libz3`; the machine's Debian z3 headers are not used), ortools (the CP-SAT peer), pytest and
-klayout. gdstk, which the plan names, is not imported yet. toml++ comes from Debian
-(`libtomlplusplus-dev`).
+klayout. gdstk, listed for the venv in *Elbrix architecture* (section 10), is left out, because
+nothing imports it yet. toml++ comes from Debian (`libtomlplusplus-dev`).
 
 Our Liberty is read back by our own reader (`python/elbrix/char/libreader.py`), not by
 liberty-parser. liberty-parser 0.0.29 reads both files in `views/lib` to the same groups, attributes

@@ -58,6 +58,7 @@ Euclidean gap corner to corner, and a gap equal to m1.2 is clean. The shapes are
 | stub N, S | from y, the same length north or south, `met1_width` wide, centred in x |
 | elgen's own via pad | `mcon_size` plus `met1_enc_mcon_end` on each side in x and `met1_enc_mcon` in y |
 | wire | from one met1 node's x to the next one's, `met1_width` tall |
+| rise | from one met1 node's y to the next row's, `met1_width` wide, reaching `rise_end` past both |
 | rail | `rail_met1_width` tall, centred on y = 0 or the cell height, over the full width |
 
 Edges at the point's own `met1` node are never listed, because they are off whenever that node is
@@ -94,20 +95,98 @@ Equal values are compared between the two solvers, never layouts: equal-valued s
 A file of another format, or one that lacks a field, holds an index out of range, a literal of
 another form or an empty `pads` or `stubs`, is refused by both readers.
 
+## Connectivity cuts
+
+Constraint 8 may be stated in full or added lazily. A lazy solver first solves without it, then
+takes each net's components in the solution, over arcs as defined above, and adds cuts until every
+net is in one piece or the problem is unsat. A cut names a net `n`, a set of nodes `inside`, a node
+`u` inside it and a node `v` outside it, and is the clause
+
+    not net(u) = n,  or  not net(v) = n,  or  on(e) for an edge e leaving inside,
+                      or  net(b) = n for a touching pair (a, b) with a inside and b outside.
+
+An edge or pair leaves `inside` when exactly one of its nodes is inside. If u and v both carry n and
+the net is connected, some path of arcs joins them and crosses out of `inside` on an arc whose nodes
+both carry n. So the clause holds in every solution of the problem, whatever the placement and
+whatever `inside` is, and cuts are kept and pooled across solves of one problem. A cut breaks the
+solution that gave it when `inside` holds u's whole component and nothing of v's, and no other node
+that carries n there except whole components: then no arc that carries n leaves it.
+
+A cut is written as `{net, u, v, inside, edges, outside}`: `inside` lists its nodes in ascending
+order, `edges` every edge that leaves it, ascending, and `outside` the outer node of every touching
+pair that leaves it, ascending and each once. A reader checks each cut by this form against the
+problem, without a solver. It refuses a cut whose net is out of range, whose `u` is not inside or
+whose `v` is, whose lists are not ascending or hold an index out of range, or whose `edges` or
+`outside` differ in any member from the arcs that leave `inside`. A cut file is JSON:
+
+| field | content |
+|---|---|
+| `format` | `elbrix-cuts/1` |
+| `generated_by`, `cell` | the writer, the problem's cell |
+| `cuts` | list of cuts as above |
+
+## Fixed assignments
+
+A fixed assignment (TOML) fixes some of the variables. It fixes the placement alone, and the solver
+then decides the rest (a routing call), or it fixes every variable, and the solver accepts it or
+refuses it (a known layout). Names are those of the problem file.
+
+| key | content |
+|---|---|
+| `format` | `"elbrix-fixed-assignment/1"` |
+| `cell` | the problem's cell |
+| `width` | `w`, from 1 to `max_sites` |
+| `[devices]` | every device once: `NAME = { gate_column = G, flip = F }`, G one of its places' gate columns |
+| `[routing.nets]` | optional: `NET = [node names]`, every used node once under its net; a node with a fixed net keeps it and may be listed only under that net, and every other node not listed is unused |
+| `[routing]` `edges`, `flags` | with `[routing.nets]`: the edges that are on and the flags that are set, each once; all others are off |
+
+A reader refuses another format, another cell, a width out of range, a device missing, unknown or
+at a column that is none of its places, a flip that is not a Boolean, an unknown net, node, edge
+or flag, a name given twice, a fixed node under another net, a `[routing]` without
+`[routing.nets]` (with or without `edges` and `flags`), and any other key. With the placement alone, the result is routed (and the
+solution is a layout) or unroutable; with every variable fixed, the assignment is accepted or
+refused. Either may take connectivity cuts, which are counted.
+
 ## How the two solvers work
 
-elgen encodes each node's net one-hot, states connectivity with ranks and parent arcs (every used
-node but one root per net names a parent of its net, joined by an active arc, with a smaller rank) and
-solves the levels one after another on z3's finite-domain solver: widths 1, 2, ... as assumptions,
-then a rising bound on the least count, then on the sum. The last satisfiable bound of each level is
-its optimum and the unsatisfiable one after it is the proof. The optimum is then re-proved in a fresh
-solver that asserts a better value. Effort is bounded by the rlimit count of the cell's TOML, with
-fixed seeds. z3's `optimize` was tried first, in runs of `elgen --cell` on this project's machine
-(8 cores) on 2026-12-19, with an earlier form of the grid (contacts at the rail side of each row). With
-integer flows it spent an rlimit of 400,000,000 on elINV_1 (3 minutes) without an answer. With the
-Boolean encoding it took 91 s on elCONB_1, which the levels one by one solved in 1 s.
+elgen encodes each node's net one-hot and adds connectivity lazily by the cuts above on z3's
+incremental finite-domain solver. One consequence of constraint 8 is stated from the start: a used
+node of a net that has two or more used nodes has an arc that carries the net. Without it the first
+solutions hold many pieces of one node, each of which costs a cut. For every net in pieces, elgen
+takes the component that holds a node of fixed net, or else the largest, as the anchor, and adds for
+each component a cut whose `inside` is the component itself, and for each other component a second
+cut whose `inside` is the narrowest crossing towards the anchor: the source side of a least cut over
+unit arcs, with every component of the net kept whole and nodes that another net's fixed or placed
+terminal holds left out. Ends of a cut are taken among fixed nodes first, then nodes that the
+placement forces.
 
-The peer encodes connectivity as a single-commodity flow from one root a net and solves each level
-with CP-SAT (one worker, seed 0, deterministic time bounded). An access point there implies its
-conditions: one auxiliary Boolean for each pad and stub list implies every edge of the list off, and
-the point implies some pad auxiliary and some stub auxiliary.
+It solves the levels one after another: widths 1, 2, ... as assumptions, then a rising bound on the
+least count, then on the sum. A check counts only once its solution is connected: while a net is in
+pieces, the check's cuts are added and it is repeated under the same bound. The last satisfiable
+bound of each level is its optimum and the unsatisfiable one after it is the proof. The optimum is
+then re-proved in a fresh solver: every cut of the pool is checked by its form and added, a better
+value is asserted, and further cuts are taken as above until the solver answers unsat. A fixed
+assignment is one check of the same kind, with each device's place and flip (and the routing, when
+it is fixed) behind an assumption of its own, so that an infeasible one reports the devices of its
+unsat core. Effort is bounded by the rlimit count of the cell's TOML, with fixed seeds.
+
+`elgen --connectivity ranks` states constraint 8 in full instead (every used node but one root per
+net names a parent of its net, joined by an active arc, with a smaller rank); it is kept to measure
+the two encodings against each other. On 20 placements of elMUX2B_1 at 26 sites the cuts decided
+every routing call in a median of 3.5 s, and ranks none within an rlimit count of 100,000,000
+(`reports/routing-calls.md`). z3's `optimize` was tried first, in runs of `elgen --cell` on
+this project's machine (8 cores) on 2026-12-19, with an earlier form of the grid (contacts at the
+rail side of each row). With integer flows it spent an rlimit of 400,000,000 on elINV_1 (3 minutes)
+without an answer. With the Boolean encoding it took 91 s on elCONB_1, which the levels one by one
+solved in 1 s.
+
+The peer encodes connectivity as a single-commodity flow and solves each level with CP-SAT (one
+worker, seed 0, deterministic time bounded over the whole solve). A net's root is its fixed node, or
+else the first device terminal on the net at the device's chosen place, so that a layout has one
+flow root and not one for each node it could start from. `python -m elbrix.peer --connectivity
+cuts` takes cuts of the form above instead, each round a fresh CP-SAT solve. The flow stays the
+default because its routing calls decide faster: on 20 placements of elMUX2B_1 at 26 sites it
+decided each in a median of 5.0 s against 6.8 s for the cuts, both within a deterministic time of
+30 (`reports/routing-calls.md`, `python -m elbrix.routing bench`, 2026-12-20). An access point there implies its conditions:
+one auxiliary Boolean for each pad and stub list implies every edge of the list off, and the point
+implies some pad auxiliary and some stub auxiliary.

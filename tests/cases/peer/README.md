@@ -1,8 +1,8 @@
 # Grid problems for the CP-SAT peer
 
-These problems were written for the tests in the format of `src/problem-format.md` and are small
-enough to solve on paper. Each one exercises a few constraints, and its optimum is derived below. The
-tests in `tests/peer` expect exactly these values. The `x` and `y` fields are informative only.
+These problems were written for the tests in the format of *The grid problem* and are small enough
+to solve on paper. Each one exercises a few constraints, and its optimum is derived below. The tests
+in `tests/peer` expect exactly these values. The `x` and `y` fields are informative only.
 
 | problem | width_sites | least_access | sum_access | exercised |
 |---|---|---|---|---|
@@ -14,6 +14,8 @@ tests in `tests/peer` expect exactly these values. The `x` and `y` fields are in
 | `pads` | 1 | 1 | 2 | two pad lists, one or two stub lists |
 | `infeasible` | none | | | solve exits 3 |
 | `garbled` | | | | truncated JSON, refused |
+
+The cut files and the malformed fixed assignments are written by the tests themselves.
 
 ## hand
 
@@ -94,6 +96,38 @@ least 2 and sum 4.
 
 A is fixed on two nodes, which only an edge of 3 sites can join, while `max_sites` is 2. The edge
 cannot be on and the net cannot be connected, so the problem is infeasible.
+
+## Fixed assignments
+
+The files in `fixed/` fix variables of `hand` for `python -m elbrix.peer route`. Two fix the
+placement alone and two fix every variable.
+
+| file | fixes | result | least / sum access |
+|---|---|---|---|
+| `routed.toml` | w = 2, MN at column 1, flipped | routed | 1 / 2 |
+| `unroutable.toml` | w = 3, MN at column 0, not flipped | unroutable | |
+| `accepted.toml` | the layout of `hand` at w = 2 below | accepted | |
+| `refused.toml` | the same layout without `c1_right_rail` | refused | |
+
+- `routed.toml` is the placement of the optimum derived above. As there, `li_a` needs 3 sites and
+  `b_strap` needs a flag of 3 sites, so both are out. `met1_a` has no arc and `li_b2` only the
+  strap, so both stay unused. A keeps its point on `poly_c1` and B its point on `li_b`, so every
+  layout of this placement has 1 point on each input.
+- In `unroutable.toml`, `poly_c0` carries A as the gate. It has no edge and no touching pair, so A
+  can use no other node. Both points of A are on other nodes (`poly_c1` and `li_a`), so A has no
+  access point and constraint 7 fails. The clause of place 0 is met at w = 3, the diffusions take
+  VGND through `c0_left_rail` and Y through the pair with `li_y`, and without constraint 8 a layout
+  exists that puts A on `li_a` apart from the gate. A lazy solve must therefore take cuts before
+  it finds the placement unroutable.
+- `accepted.toml` lists A on `poly_c1`, B on `li_b`, Y on `diff_c1_left` and `li_y`, and VGND on
+  `diff_c1_right` and `rail_vgnd`, with `c1_right_rail` on and no flag. Every used node needs at
+  most 2 sites, the edge joins two VGND nodes, the only used touching pair (`diff_c1_left`, `li_y`)
+  carries Y on both nodes, and the clause holds because `b_strap` is off. MN flipped puts Y on the
+  left and VGND on the right of place 1. A has its point on `poly_c1` and B its point on `li_b`,
+  both with `met1_a` unused, and each net is connected.
+- `refused.toml` turns `c1_right_rail` off, which leaves VGND in two pieces (`diff_c1_right` and
+  the rail). Every other constraint still holds, so only constraint 8 refuses it, and a lazy solve
+  refuses it after one cut round.
 
 ## Reports
 
