@@ -377,20 +377,20 @@ std::vector<Cut> Pieces::cuts() const {
         auto blocked = [&](int v) {
             return (P.nodes[v].net && P.nodes[v].net != n) || (net[v] && net[v] != n && preferred[v]);
         };
+        // Unit capacities on both directions of every arc; a piece is one vertex.
+        auto vertex = [&](int v) { return piece[v] >= 0 ? V + piece[v] : v; };
+        std::vector<std::vector<int>> adjacent(V + parts.size());
+        for (int a = 0; a < V; ++a) {
+            if (blocked(a)) continue;
+            for (int b : next[a]) {
+                if (blocked(b) || vertex(a) == vertex(b)) continue;
+                adjacent[vertex(a)].push_back(vertex(b));
+            }
+        }
         for (size_t i = 0; i < parts.size(); ++i) {
             if (i == anchor) continue;
-            // Unit capacities on both directions of every arc; a piece is one vertex.
-            auto vertex = [&](int v) { return piece[v] >= 0 ? V + piece[v] : v; };
             const int source = V + static_cast<int>(i), sink = V + static_cast<int>(anchor);
             std::map<std::pair<int, int>, int> flow;
-            std::vector<std::vector<int>> adjacent(V + parts.size());
-            for (int a = 0; a < V; ++a) {
-                if (blocked(a)) continue;
-                for (int b : next[a]) {
-                    if (blocked(b) || vertex(a) == vertex(b)) continue;
-                    adjacent[vertex(a)].push_back(vertex(b));
-                }
-            }
             auto residual = [&](int a, int b) { return 1 - flow[{a, b}] + flow[{b, a}]; };
             auto reach = [&](int from, std::vector<int>& via) {
                 std::vector<bool> seen(adjacent.size(), false);
@@ -445,14 +445,9 @@ void check_cut(const Problem& P, const Cut& cut, const std::string& where) {
     for (int v : cut.inside) in[v] = true;
     if (!in[cut.u]) refuse("u is not inside");
     if (in[cut.v]) refuse("v is inside");
-    std::vector<int> edges;
-    for (size_t e = 0; e < P.edges.size(); ++e)
-        if (in[P.edges[e].a] != in[P.edges[e].b]) edges.push_back(static_cast<int>(e));
-    std::set<int> outside;
-    for (auto& [a, b] : P.touch)
-        if (in[a] != in[b]) outside.insert(in[a] ? b : a);
-    if (edges != cut.edges) refuse("edges differ from the edges that leave inside");
-    if (std::vector<int>(outside.begin(), outside.end()) != cut.outside) refuse("outside differs from the touching pairs that leave inside");
+    const Cut expected = make_cut(P, cut.net, cut.u, cut.v, in);
+    if (expected.edges != cut.edges) refuse("edges differ from the edges that leave inside");
+    if (expected.outside != cut.outside) refuse("outside differs from the touching pairs that leave inside");
 }
 
 Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options) {
