@@ -19,7 +19,7 @@ RULES       := tech/elsite.toml
 # Each stage prints its time and keeps it in build/ci-stages.txt for the CI log's summary.
 stamp       = @mkdir -p build; echo "stage $(1): $$(( $$(date +%s) - $$t0 )) s" | tee -a build/ci-stages.txt
 
-.PHONY: all deps venv elgen cells extract char block views peer access access-cross-check access-baseline own-checks unit check signoff-central signoff-full study mux2b-trial clean
+.PHONY: all deps venv elgen cells extract char block views peer generator-bench access access-cross-check access-baseline own-checks unit check signoff-central signoff-full study mux2b-trial clean
 all: cells extract char block
 
 deps:
@@ -80,15 +80,22 @@ views: cells char
 	mkdir -p views/lib views/verilog
 	cp build/lib/full/*.lib views/lib/
 	cp build/verilog/*.v views/verilog/
-	if [[ -f build/reports/generator.md ]]; then cp build/reports/generator.md reports/; fi
 
 # The CP-SAT peer solves each cell's grid problem and must reach elgen's optimum, level by level.
 peer: cells
 	t0=$$(date +%s)
 	$(VPY) -m elbrix.peer check-all --problems build/problem --reports build/report --out build/peer $(CELLS)
-	$(VPY) -m elbrix.peer report --reports build/report --peer build/peer --out build/reports/generator.md \
-	  --run "make peer on $$(nproc) cores, $$(date -u +%Y-%m-%d)" $(CELLS)
 	$(call stamp,peer)
+
+# The generator's benchmark, outside CI (not a timed test): elgen and the peer on each cell with a
+# layout of its own, and elMUX2B_1, one core each, into reports/generator.md. BENCH_TIME bounds the
+# peer (deterministic time); elgen is bounded by each cell's rlimit.
+BENCH_CELLS := $(filter-out elTAPVPWRVGND_1,$(CELLS)) elMUX2B_1
+BENCH_TIME  ?= 3600
+generator-bench: venv $(ELGEN)
+	$(VPY) -m elbrix.peer bench --elgen $(ELGEN) --rules $(RULES) --out build/bench --report reports/generator.md \
+	  --max-deterministic-time $(BENCH_TIME) --run "make generator-bench on $$(nproc) cores, $$(date -u +%Y-%m-%d)" \
+	  $(foreach c,$(BENCH_CELLS),cells/$(c))
 
 # Pin access of the committed LEFs: each input pin's on-track points, the share with two or more
 # against signoff/pending, and the OpenROAD cross-check of every signal pin in R0 and MX.

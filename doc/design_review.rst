@@ -111,7 +111,7 @@ medium where a figure is wrong or a budget breaks, and low otherwise.
      - Three levels (width, least access, sum) with routing as feasibility, solved level by level,
        re-proved, and proved again by the CP-SAT peer. Large cells may fix the order inside
        clusters.
-     - ``make peer`` (``reports/generator.md``, below)
+     - ``make peer``; ``make generator-bench`` (``reports/generator.md``)
      - partly met (general model), open: ``plan:cell:elMUX2B_1`` (G1)
    * - DR11
      - Five of the eight build steps are several issues each, and none fits three hours.
@@ -234,21 +234,24 @@ medium where a figure is wrong or a budget breaks, and low otherwise.
      - high
      - A placement master, routing per placement with cuts, an access bound (plan, section 3).
      - the generator's report on elMUX2B_1, both solvers, each level proved
-     - partly met: routing calls with lazy cuts (this issue, below), open: the master (issue 14),
-       ``plan:cell:elMUX2B_1``
+     - partly met: the master and routing calls are built in both solvers (``src/problem-format.md``,
+       Placement first) and prove elINV_1 and elCONB_1; open: elMUX2B_1 is not proved
+       (``reports/generator.md``, ``plan:figure:generator-budget``)
    * - DR27
      - The re-proof over the whole model is the solve that does not finish.
      - high
      - Re-proof stage by stage (plan, section 3).
      - elgen's re-proof on elMUX2B_1 inside its budget
-     - open: issue 14
+     - partly met: the re-proof is stage by stage (review of the placement-first change, P1, P2) on
+       elINV_1 and elCONB_1; open: elMUX2B_1 is not proved
    * - DR28
      - Enumerating placements does not scale (about 3,000 at 14 sites, 4,237,440 at 15).
      - high
      - The master holds the contact rule; cuts and the bound carry the search (plan, section 3).
      - the generator's report (routing calls, cuts) for each cell
-     - partly met: the routing bench's device-level master holds the contact rule
-       (``python/elbrix/routing``); open: issue 14
+     - partly met: the master holds the whole problem but connectivity, and placement cuts from
+       minimised cores carry the search (``reports/generator.md``); open: on elMUX2B_1 they do not
+       carry it far enough
    * - DR29
      - "The number of placements" is not defined, and two correct solvers could disagree on it.
      - medium
@@ -274,7 +277,8 @@ medium where a figure is wrong or a budget breaks, and low otherwise.
      - high
      - Clusters with a fixed order inside (plan, section 3).
      - the generator's report on elMUX2B_1
-     - open: issue 14; the routing bench's master found no placement at 16 sites and its first at 17
+     - partly met: elMUX2B_1 names six clusters (``cells/elMUX2B_1/elMUX2B_1.toml``); elgen's master
+       refutes up to 17 sites by itself (``reports/generator.md``); open: the cell is not proved
    * - DR33
      - A routing call with the placement fixed does not decide in seconds, and it is not known that
        the model admits any mux layout.
@@ -297,14 +301,16 @@ medium where a figure is wrong or a budget breaks, and low otherwise.
      - Every cut is "u does not carry the net, or v does not, or an arc leaving the component carries
        it", and a cut read back is checked by its form and refused otherwise.
      - ctest and ``tests/peer/test_cuts.py`` (garbled and wrong-form cuts refused by both readers)
-     - met for the cut's form; the pooled re-proof across placements is issue 14's
+     - met: cuts pooled across routing calls and into the master; the flipped-cluster case of
+       ``tests/cases/gen/master``
    * - DR36
      - The winning placement's access bound stays above the best, and its routing is satisfiable.
      - high
      - Cut by the core of "access above the best"; each kind of cut checked against its own
        condition.
      - elINV_1 and the mux re-proved
-     - open: issue 14
+     - partly met: elINV_1's search ends with cuts of "no better access" (``reports/generator.md``),
+       each re-proved by its condition; open: the mux
    * - DR37
      - Two solvers freezing different sub-layouts of equal value solve different problems.
      - medium
@@ -316,7 +322,8 @@ medium where a figure is wrong or a budget breaks, and low otherwise.
      - medium
      - The generator row is a listed figure until the new scheme is measured on both solvers.
      - the routing-call table (``reports/routing-calls.md``) and issue 14's report
-     - open: issue 14
+     - measured and unmet on elMUX2B_1 (``reports/generator.md``); listed as
+       ``plan:figure:generator-budget``
    * - DR39
      - Lazy cuts with CP-SAT re-solve from nothing each round and do not decide in seconds.
      - medium
@@ -355,7 +362,8 @@ signoff, central set       68
 signoff, full set          18
 =========================  ==========
 
-``make peer`` on 8 cores, 2026-12-19 (``reports/generator.md``), gives the general model's effort.
+``make peer`` on 8 cores, 2026-12-19 (the generator's report of that day, since replaced by
+``make generator-bench``), gave the general model's effort.
 elINV_1 takes 15,019,089 rlimit for the solve and the re-proof (4.6 s, CP-SAT 11.7 s), elCONB_1
 23,197,048 (9.5 s, CP-SAT 6.2 s) and elTAPVPWRVGND_1 2,144 (0.02 s). Large cells are not shown yet.
 A 12-device elMUX2B_1 draft found no layout in 30 core-minutes (G1 below), and its issue fixes the
@@ -698,3 +706,139 @@ side's Isolator, Trimmer and pass devices together (9). Then:
 The steps that fail are those where the last block needs two nets from the far end of the cell,
 across blocks whose li1 is already fixed. In every order of the six blocks some boundary is crossed
 by four of the nets S, SB, R, M, G0 and G1, which share five met1 rows with the pins' access points.
+
+Review of the placement-first change
+====================================
+
+The placement-first search (the master, the density bound, routing calls, placement cuts and their
+cut files, the stage-by-stage re-proof, the peer's own encoding) and constraint 9 (clusters) went to
+one reviewer with the issue's requirements, the plan's section on the generator (*Elbrix
+architecture*, section 3) and the changed ``src/problem-format.md`` only. The reviewer worked cases
+through the text and ran nothing. Nine findings, each with the failing case:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, state
+   * - P1
+     - A placement cut re-proved as "a routing call" would fix every device: with D1 at one place
+       and D2 at two, a core naming D1 alone, from a refutation of {D1, D2 at the first}, passes that
+       check and removes {D1, D2 at the second}, which routes. A cut with no width, from a
+       refutation at 5 sites, blocks the placement at 6 where it routes. And the plan defined no
+       field for a cut or a bound that a reader could refuse.
+     - high
+     - Fixed in the text and kept in the code: a cut's condition fixes the named devices only, every
+       other device free, at any width up to ``max_sites`` when no width is named. Placement cuts
+       go into the cut file (``elbrix-cuts/2``, ``placement_cuts``), which both readers check by
+       form; elgen re-proves each by its condition and the peer checks each before use.
+     - ``tests/peer/test_placement_cuts.py``: a false cut (MN of elINV_1 at column 2, alone) is
+       caught by elgen's re-proof and by the peer; each solver reads the other's cuts; garbled
+       fields refused by elgen; ``tests/peer/test_cuts.py``: the peer's reader
+   * - P2
+     - The re-proof never checks that the solution is one: a routing call that stopped with a net in
+       pieces would pass every stage.
+     - medium
+     - Fixed: the re-proof's first stage takes the solution with every variable fixed in a fresh
+       solver and accepts it only with every net in one piece. (elgen's routing calls already
+       return only connected solutions; the stage checks that in a fresh solver.)
+     - every solve runs it; no planted test (it would need a broken solver)
+   * - P3
+     - With no inputs, "least above l0" read as "every input above l0" is vacuously true, so the
+       call above the best routes for ever in one encoding and ends at once in another.
+     - medium
+     - Fixed: with no inputs nothing is above; the search ends at the first routed placement. Both
+       solvers did so already.
+     - elCONB_1 (no inputs) in ``make peer`` and ``make generator-bench``
+   * - P4
+     - Constraint 9 fixes more than each cluster's order: two clusters never interleave, in both
+       rows together. Two transmission gates whose shared-column layout interlocks need four gate
+       columns as clusters where two would do, and the report listed only the orders.
+     - medium
+     - Fixed in the report: ``fixed_beforehand`` also states that no two clusters interleave. The
+       mux's clusters are the blocks of the known-layout search (doc above); no known layout
+       exists to be checked against them (``plan:case:mux-known-layout``).
+     - the cluster cases of ``tests/cases/gen/master``
+   * - P5
+     - The search had no stated end when nothing routes, and no width bound.
+     - medium
+     - Fixed in the text: the search stops at ``max_sites`` with the problem infeasible (the code
+       did so); the width bound is the least width at which the master has a placement before any
+       cut, and the report gives it.
+     - ``tests/gen/reproof.sh`` (elCONB_1 in 3 sites, infeasible); ``reports/generator.md``
+   * - P6
+     - Mirror symmetry was undefined: a break in one solver only would make the two solve different
+       problems.
+     - medium
+     - Fixed in the text: neither solver breaks mirror symmetry. The issue's case of a problem the
+       mirror does not map onto itself guards a break that does not exist, and was not built.
+     - none needed while nothing is broken
+   * - P7
+     - The master is not placement-only, as the architecture describes it: it holds every routing
+       rule but connectivity, and its per-pin access bound is not "from the placement alone".
+     - medium
+     - None: a deliberate change. The master is the problem without constraint 8, a stronger
+       relaxation than the placement rules alone (it refutes elMUX2B_1 up to 17 sites by itself),
+       and its access counts for a placement bound every routing of that placement. The note says
+       so (``src/problem-format.md``, Placement first).
+     - the width bound in ``reports/generator.md``
+   * - P8
+     - ``cflip`` has no key in a fixed assignment; small cells may name clusters, which the issue
+       leaves to larger cells.
+     - low
+     - Fixed in the text: ``cflip`` follows from the places. The library's cells of six devices or
+       fewer name no clusters; test cells may, to show what a cluster does.
+     - the cluster cases
+   * - P9
+     - "li1, met1, poly" could be read as the only layers whose arcs count in the density bound.
+     - low
+     - Fixed in the text: every arc, whatever its layer; shared diffusion is one node.
+     - none needed
+
+The reviewer found no fault in the density bound (it is the connectivity cut whose inside is all
+left of the line), in placement cuts with a width or an access pair as the search goes on, in the
+master's access as an upper bound, or in the order of widths and the stopping rule.
+
+Three more came up while the cases of ``tests/cases/gen/master`` were built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, state
+   * - W3
+     - Two devices of one row four gate columns apart are forbidden (difftap.3 between separate
+       diffusions) even when a third device between them shares both contacts, so a diffusion holds
+       two devices at most. A three-high stack (a NAND3, or MNS between MI0 and MNR in elMUX2B_1)
+       cannot be drawn, and cells come out wider than the template allows.
+     - medium
+     - None yet: constraint 6 needs a shared-chain case (distance 4 allowed with a device of the
+       row at the midpoint), in the problem file and both solvers, and the cells solved again. It
+       changes the problem that the mux's search of this issue ran on, so it is left for its own
+       change.
+     - open: ``plan:case:three-device-diffusion``
+   * - W4
+     - The peer's master learned only from the cores of its routing calls when they ran on the
+       flow, and CP-SAT's sufficient assumptions named most of the placement: tstNEXTW_1 took 33
+       master calls (about 10 minutes) where the cuts took 3 (23 s).
+     - medium
+     - Fixed: the placement-first search of the peer takes cuts by default, which its routing calls
+       hand to the master; a lone routing call and the whole model keep the flow.
+     - ``tests/peer/test_solve.py`` (the default per scheme); the cases run on the default
+   * - W5
+     - No cell of six devices or fewer was found with a placement that every placement rule admits,
+       that does not route, and that the density bound keeps from the master: at every line five
+       met1 wires and the li1 row at 1.19 um are open to any net, and six devices put few nets
+       across one line.
+     - low
+     - None: the case stays in as a listed miss (the master proposes tstNEXTW_1's ``apart.toml``).
+       Whether the bound refutes any width of elMUX2B_1 by itself was not measured.
+     - ``tests/peer/test_master_cases.py::test_bound_skips`` (xfail), ``plan:case:bound-skips``

@@ -112,8 +112,8 @@ struct Parser {
             }
             return true;
         }
-        if (c == 't') return literal("true");
-        if (c == 'f') return literal("false");
+        if (c == 't') return v.text = "true", literal("true");
+        if (c == 'f') return v.text = "false", literal("false");
         if (c == 'n') return literal("null");
         return fail("unexpected character");
     }
@@ -123,7 +123,7 @@ struct Parser {
 
 // CUT FILES
 
-std::vector<Cut> read_cuts(const Problem& P, const std::string& path) {
+CutPool read_cuts(const Problem& P, const std::string& path) {
     std::ifstream in(path, std::ios::binary);
     if (!in) throw InputError(path, 0, "cannot be read");
     std::stringstream text;
@@ -136,11 +136,12 @@ std::vector<Cut> read_cuts(const Problem& P, const std::string& path) {
     auto refuse = [&](const std::string& where, const std::string& why) -> void { throw InputError(path, 0, where + ": " + why); };
     if (top.kind != Value::object) refuse("top level", "is not an object");
     auto& o = top.members;
-    for (const char* key : {"format", "generated_by", "cell", "cuts"})
+    for (const char* key : {"format", "generated_by", "cell", "cuts", "placement_cuts"})
         if (!o.count(key)) refuse(key, "missing");
     for (auto& [key, value] : o)
-        if (key != "format" && key != "generated_by" && key != "cell" && key != "cuts") refuse(key, "is no key of a cut file");
-    if (o["format"].kind != Value::string || o["format"].text != "elbrix-cuts/1") refuse("format", "is not \"elbrix-cuts/1\"");
+        if (key != "format" && key != "generated_by" && key != "cell" && key != "cuts" && key != "placement_cuts")
+            refuse(key, "is no key of a cut file");
+    if (o["format"].kind != Value::string || o["format"].text != "elbrix-cuts/2") refuse("format", "is not \"elbrix-cuts/2\"");
     if (o["cell"].kind != Value::string || o["cell"].text != P.cell) refuse("cell", "is not " + P.cell);
     if (o["cuts"].kind != Value::list) refuse("cuts", "is not a list");
     std::vector<Cut> cuts;
@@ -181,23 +182,84 @@ std::vector<Cut> read_cuts(const Problem& P, const std::string& path) {
         check_cut(P, cut, path + ": " + at);
         cuts.push_back(std::move(cut));
     }
-    return cuts;
+
+    // PLACEMENT CUTS: devices by name at one of their places, each once, in the problem's order; the
+    // width 0 (not named) or 1 .. max_sites; least and sum both -1 (not named) or both from 0.
+    if (o["placement_cuts"].kind != Value::list) refuse("placement_cuts", "is not a list");
+    std::vector<PlacementCut> placement;
+    const auto& plist = o["placement_cuts"].items;
+    for (size_t i = 0; i < plist.size(); ++i) {
+        const std::string at = "placement_cuts[" + std::to_string(i) + "]";
+        if (plist[i].kind != Value::object) refuse(at, "is not an object");
+        const auto& item = plist[i].members;
+        for (const char* key : {"devices", "width", "least", "sum"})
+            if (!item.count(key)) refuse(at + "." + key, "missing");
+        for (auto& [key, value] : item)
+            if (key != "devices" && key != "width" && key != "least" && key != "sum") refuse(at, "unknown key '" + key + "'");
+        auto whole = [&](const char* key, long long low, long long high) {
+            const Value& v = item.at(key);
+            if (v.kind != Value::integer || v.number < low || v.number > high)
+                refuse(at + "." + key, "is not a whole number from " + std::to_string(low) + " to " + std::to_string(high));
+            return v.number;
+        };
+        PlacementCut pc;
+        pc.width = static_cast<int>(whole("width", 0, P.max_sites));
+        pc.least = whole("least", -1, 1000000000);
+        pc.sum = whole("sum", -1, 1000000000);
+        if ((pc.least < 0) != (pc.sum < 0)) refuse(at, "names least and sum together or neither");
+        if (item.at("devices").kind != Value::list) refuse(at + ".devices", "is not a list");
+        int last = -1;
+        for (auto& dv : item.at("devices").items) {
+            if (dv.kind != Value::object || dv.members.size() != 3 || !dv.members.count("name") || !dv.members.count("gate_column") ||
+                !dv.members.count("flip"))
+                refuse(at + ".devices", "an entry is not {name, gate_column, flip}");
+            const Value &name = dv.members.at("name"), &column = dv.members.at("gate_column"), &flip = dv.members.at("flip");
+            if (name.kind != Value::string) refuse(at + ".devices", "a name is not a string");
+            int d = -1;
+            for (size_t k = 0; k < P.devices.size(); ++k)
+                if (P.devices[k].device->name == name.text) d = static_cast<int>(k);
+            if (d < 0) refuse(at + ".devices", "'" + name.text + "' is no device of the problem");
+            if (d <= last) refuse(at + ".devices", "'" + name.text + "' is out of the problem's order or named twice");
+            last = d;
+            if (flip.kind != Value::other || (flip.text != "true" && flip.text != "false"))
+                refuse(at + ".devices", name.text + "'s flip is not a Boolean");
+            int j = -1;
+            if (column.kind == Value::integer)
+                for (size_t k = 0; k < P.devices[d].places.size(); ++k)
+                    if (P.devices[d].places[k].gate_column == column.number) j = static_cast<int>(k);
+            if (j < 0) refuse(at + ".devices", name.text + "'s gate_column is none of its places");
+            pc.devices.push_back({d, j, flip.text == "true"});
+        }
+        placement.push_back(std::move(pc));
+    }
+    return {std::move(cuts), std::move(placement)};
 }
 
-std::string cuts_json(const Problem& P, const std::vector<Cut>& cuts) {
+std::string cuts_json(const Problem& P, const std::vector<Cut>& cuts, const std::vector<PlacementCut>& placement) {
     std::ostringstream o;
     auto ints = [&](const std::vector<int>& v) {
         std::string s = "[";
         for (size_t i = 0; i < v.size(); ++i) s += (i ? ", " : "") + std::to_string(v[i]);
         return s + "]";
     };
-    o << "{\n  \"format\": \"elbrix-cuts/1\",\n  \"generated_by\": \"elgen\",\n  \"cell\": \"" << P.cell << "\",\n  \"cuts\": [";
+    o << "{\n  \"format\": \"elbrix-cuts/2\",\n  \"generated_by\": \"elgen\",\n  \"cell\": \"" << P.cell << "\",\n  \"cuts\": [";
     for (size_t i = 0; i < cuts.size(); ++i) {
         const Cut& c = cuts[i];
         o << (i ? ",\n    " : "\n    ") << "{\"net\": " << c.net << ", \"u\": " << c.u << ", \"v\": " << c.v << ", \"inside\": " << ints(c.inside)
           << ", \"edges\": " << ints(c.edges) << ", \"outside\": " << ints(c.outside) << "}";
     }
-    o << (cuts.empty() ? "]\n}\n" : "\n  ]\n}\n");
+    o << (cuts.empty() ? "],\n" : "\n  ],\n") << "  \"placement_cuts\": [";
+    for (size_t i = 0; i < placement.size(); ++i) {
+        const PlacementCut& pc = placement[i];
+        o << (i ? ",\n    " : "\n    ") << "{\"devices\": [";
+        for (size_t k = 0; k < pc.devices.size(); ++k) {
+            const auto& a = pc.devices[k];
+            o << (k ? ", " : "") << "{\"name\": \"" << P.devices[a.device].device->name << "\", \"gate_column\": "
+              << P.devices[a.device].places[a.place].gate_column << ", \"flip\": " << (a.flip ? "true" : "false") << "}";
+        }
+        o << "], \"width\": " << pc.width << ", \"least\": " << pc.least << ", \"sum\": " << pc.sum << "}";
+    }
+    o << (placement.empty() ? "]\n}\n" : "\n  ]\n}\n");
     return o.str();
 }
 

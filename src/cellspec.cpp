@@ -30,7 +30,7 @@ CellSpec read_cellspec(const std::string& path, int template_max_sites) {
         std::string key(k.str());
         // [char] belongs to the characteriser.
         if (key != "name" && key != "kind" && key != "inputs" && key != "outputs" && key != "function" && key != "solve" &&
-            key != "char")
+            key != "char" && key != "cluster")
             throw InputError(path, line_of(node), "unknown key '" + key + "'");
     }
     auto str = [&](const char* key) {
@@ -72,6 +72,37 @@ CellSpec read_cellspec(const std::string& path, int template_max_sites) {
     if (!mv || *mv < 1 || *mv > template_max_sites)
         throw InputError(path, line_of(*ms), "'max_sites' must be from 1 to the template's " + std::to_string(template_max_sites));
     C.max_sites = static_cast<int>(*mv);
+    if (const toml::node* cl = top.get("cluster")) {
+        const toml::array* a = cl->as_array();
+        if (!a) throw InputError(path, line_of(*cl), "'cluster' must be an array of tables ([[cluster]])");
+        for (auto&& e : *a) {
+            const toml::table* t = e.as_table();
+            if (!t) throw InputError(path, line_of(e), "each [[cluster]] must be a table");
+            ClusterSpec k;
+            k.line = line_of(e);
+            for (auto&& [key, v] : *t) {
+                std::string name(key.str());
+                if (name != "name" && name != "n" && name != "p") throw InputError(path, line_of(v), "unknown key '" + name + "' in [[cluster]]");
+            }
+            const toml::node* nm = t->get("name");
+            if (!nm || !nm->is_string()) throw InputError(path, k.line, "a [[cluster]] needs a string 'name'");
+            k.name = *nm->value<std::string>();
+            for (const char* row : {"n", "p"}) {
+                const toml::node* r = t->get(row);
+                if (!r) continue;
+                const toml::array* list = r->as_array();
+                if (!list) throw InputError(path, line_of(*r), std::string("'") + row + "' of a [[cluster]] must be a list of device names");
+                for (auto&& d : *list) {
+                    if (!d.is_string()) throw InputError(path, line_of(d), std::string("'") + row + "' of a [[cluster]] must hold strings");
+                    (row[0] == 'n' ? k.n : k.p).push_back(*d.value<std::string>());
+                }
+            }
+            if (k.n.empty() && k.p.empty()) throw InputError(path, k.line, "cluster " + k.name + " names no device");
+            for (auto& other : C.clusters)
+                if (other.name == k.name) throw InputError(path, k.line, "cluster " + k.name + " is named twice");
+            C.clusters.push_back(std::move(k));
+        }
+    }
     return C;
 }
 

@@ -152,7 +152,24 @@ std::string emit_report(const CellSpec& C, const Problem& P, const Solution& S, 
       << ", \"touch\": " << P.touch.size() << ", \"clauses\": " << P.clauses.size() << "},\n  \"connectivity\": \""
       << (S.connectivity == Connectivity::cuts ? "cuts" : "ranks") << "\",\n  \"rounds\": " << S.rounds << ",\n  \"cuts\": " << S.cuts.size()
       << ",\n  \"rlimit_given\": " << S.rlimit_given << ",\n  \"rlimit_count_solve\": " << S.rlimit_used
-      << ",\n  \"rlimit_count_reproof\": " << S.rlimit_reproof << ",\n  \"fixed_beforehand\": [],\n";
+      << ",\n  \"rlimit_count_reproof\": " << S.rlimit_reproof << ",\n";
+    long unroutable = 0, no_better = 0;
+    for (auto& pc : S.placement_cuts) (pc.least >= 0 ? no_better : unroutable) += 1;
+    o << "  \"scheme\": \"" << (S.scheme == Scheme::master ? "master" : "whole") << "\",\n  \"width_bound\": " << S.width_bound
+      << ",\n  \"master_calls\": " << S.master_calls << ",\n  \"routing_calls\": " << S.routing_calls
+      << ",\n  \"placement_cuts\": {\"unroutable\": " << unroutable << ", \"no_better_access\": " << no_better << "},\n";
+    // What was fixed beforehand: each cluster's order (src/problem-format.md, constraint 9).
+    o << "  \"fixed_beforehand\": [";
+    for (size_t k = 0; k < P.clusters.size(); ++k) {
+        auto names = [&](const std::vector<int>& list) {
+            std::string out;
+            for (size_t i = 0; i < list.size(); ++i) out += (i ? " " : "") + P.devices[list[i]].device->name;
+            return out;
+        };
+        o << (k ? ", " : "") << "\"cluster " << P.clusters[k].name << ": n " << names(P.clusters[k].n) << "; p " << names(P.clusters[k].p) << "\"";
+    }
+    if (P.clusters.size() > 1) o << ", \"no two clusters interleave: every gate column of one is left of every gate column of the other\"";
+    o << "],\n";
     o << "  \"seconds\": " << secs << "\n}\n";
     return o.str();
 }

@@ -2,7 +2,7 @@
 //   elgen --rules tech/elsite.toml --cell cells/CELL --out build     solve one cell, write its problem and views
 //   elgen --rules tech/elsite.toml --cell cells/CELL --problem FILE   write the grid problem only
 //   elgen ... --cell cells/CELL --out DIR --fixed FILE                decide a fixed assignment (routing call or known layout)
-//   options of a solve: --connectivity cuts|ranks, --cuts-in FILE (a pool to start from), --cuts-out FILE,
+//   options of a solve: --scheme master|whole (placement first, or one model; ranks are whole), --trace, --connectivity cuts|ranks, --cuts-in FILE (a pool to start from), --cuts-out FILE,
 //   --assignment-out FILE (the solution as a fixed assignment)
 //   elgen --rules tech/elsite.toml --site-lef FILE                    write the SITE LEF
 //   elgen --rules tech/elsite.toml --access-json FILE                 write the checked [access] for the access scorer
@@ -47,9 +47,9 @@ int usage() {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string rules_path, cell_dir, out_dir, site_lef, problem_only, fixed_path, cuts_in, cuts_out, assignment_out, connectivity = "cuts";
+    std::string rules_path, cell_dir, out_dir, site_lef, problem_only, fixed_path, cuts_in, cuts_out, assignment_out, connectivity = "cuts", scheme = "master";
     std::string access_json_path;
-    bool check = false;
+    bool check = false, trace = false;
     for (int i = 1; i < argc; ++i) {
         std::string a = argv[i];
         auto next = [&]() -> std::string { return i + 1 < argc ? argv[++i] : std::string(); };
@@ -63,12 +63,15 @@ int main(int argc, char** argv) {
         else if (a == "--fixed") fixed_path = next();
         else if (a == "--connectivity") connectivity = next();
         else if (a == "--cuts-in") cuts_in = next();
+        else if (a == "--scheme") scheme = next();
+        else if (a == "--trace") trace = true;
         else if (a == "--cuts-out") cuts_out = next();
         else if (a == "--assignment-out") assignment_out = next();
         else return usage();
     }
     if (rules_path.empty() || (cell_dir.empty() == (site_lef.empty() && access_json_path.empty()) && !check)) return usage();
     if (connectivity != "cuts" && connectivity != "ranks") return usage();
+    if (scheme != "master" && scheme != "whole") return usage();
     try {
         Rules R = read_rules(rules_path);
         if (check) {
@@ -104,14 +107,20 @@ int main(int argc, char** argv) {
         write_file(out / "problem" / (name + ".json"), problem_json(P));
         SolveOptions options;
         options.connectivity = connectivity == "ranks" ? Connectivity::ranks : Connectivity::cuts;
-        if (!cuts_in.empty()) options.pool = read_cuts(P, cuts_in);
+        options.trace = trace;
+        options.scheme = scheme == "whole" || connectivity == "ranks" ? Scheme::whole : Scheme::master;
+        if (!cuts_in.empty()) {
+            CutPool pool = read_cuts(P, cuts_in);
+            options.pool = std::move(pool.cuts);
+            options.placement_pool = std::move(pool.placement);
+        }
         Fixed F;
         if (!fixed_path.empty()) {
             F = read_fixed(P, fixed_path);
             options.fixed = &F;
         }
         Solution S = solve(P, C, options);
-        if (!cuts_out.empty()) write_file(cuts_out, cuts_json(P, S.cuts));
+        if (!cuts_out.empty()) write_file(cuts_out, cuts_json(P, S.cuts, S.placement_cuts));
         std::cout << "elgen: " << name;
         if (!S.result.empty()) std::cout << " " << S.result << " at " << S.sites << " sites";
         else std::cout << " " << S.sites << " sites, re-proof " << S.reproof;
@@ -120,7 +129,10 @@ int main(int argc, char** argv) {
             for (auto& l : S.levels) std::cout << " " << l.name << "=" << l.value;
         }
         std::cout << ", rlimit count " << S.rlimit_used << "+" << S.rlimit_reproof << " of " << S.rlimit_given << ", " << S.rounds
-                  << " rounds, " << S.cuts.size() << " cuts, " << S.seconds << " s\n";
+                  << " rounds, " << S.cuts.size() << " cuts, ";
+        if (S.scheme == Scheme::master)
+            std::cout << S.master_calls << " master calls, " << S.routing_calls << " routing calls, " << S.placement_cuts.size() << " placement cuts, ";
+        std::cout << S.seconds << " s\n";
         if (!S.feasible()) {
             std::cout << "elgen: the unsat core names";
             for (auto& part : S.core) std::cout << " " << part;

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <iostream>
 #include <map>
 #include <memory>
 #include <numeric>
@@ -33,6 +34,7 @@ struct Encoding {
     std::vector<std::vector<z3::expr>> x;        // x[v][n - 1]: node v carries net n
     std::vector<z3::expr> usedv, on, flag, flip;
     std::vector<std::vector<z3::expr>> place;    // place[d][j]
+    std::vector<z3::expr> cflip;                 // per cluster: its order read right to left
     std::vector<std::pair<z3::expr, int>> points;  // access literal, entry index
     std::vector<z3::expr_vector> per_pin;          // access literals of each input pin
     z3::expr_vector all_points;
@@ -76,9 +78,20 @@ struct Encoding {
     // The fixed assignment as named assumptions, so that an unsat core names devices.
     std::vector<std::pair<std::string, z3::expr>> fixed(const Fixed& F) const;
 
+    // Better than (least, sum) in the access levels, lexicographically.
+    z3::expr better(long least, long sum) const {
+        if (per_pin.empty()) return fal();
+        return least_at_least(static_cast<int>(least) + 1) ||
+               (least_at_least(static_cast<int>(least)) && z3::atleast(all_points, static_cast<unsigned>(sum) + 1));
+    }
+    // Device d at its place j, flipped or not: the literal a placement cut names.
+    z3::expr at(int d, int j, bool f) const { return place[d][j] && (f ? flip[d] : !flip[d]); }
+
     void build(Connectivity connectivity);
     void ranks();
     void degrees();
+    void clusters();
+    void density();
 };
 
 void Encoding::build(Connectivity connectivity) {
@@ -156,8 +169,12 @@ void Encoding::build(Connectivity connectivity) {
                 }
         }
 
+    clusters();
     if (connectivity == Connectivity::ranks) ranks();
-    else degrees();
+    else {
+        degrees();
+        density();
+    }
 
     // ACCESS POINTS: every signal port needs one; the input pins' are counted.
     std::map<int, z3::expr_vector> of_net;
@@ -252,6 +269,115 @@ void Encoding::degrees() {
             for (int w : touching[v])
                 if (!P.nodes[w].net || P.nodes[w].net == n) arc.push_back(is(w, n));
             hard.push_back(z3::mk_or(arc));
+        }
+    }
+}
+
+// Constraint 9: each cluster keeps the order of its n devices and of its p devices, left to right or,
+// flipped, right to left, and two clusters never interleave: every gate column of one is left of
+// every gate column of the other. Gate columns are compared in order form: col[d][t] is "the gate
+// column of d is at least t".
+void Encoding::clusters() {
+    if (P.clusters.empty()) return;
+    int top = 0;
+    for (auto& D : P.devices)
+        for (auto& p : D.places) top = std::max(top, p.gate_column);
+    std::vector<std::vector<z3::expr>> col(P.devices.size());
+    for (size_t d = 0; d < P.devices.size(); ++d)
+        for (int t = 0; t <= top + 1; ++t) {
+            z3::expr_vector any(c);
+            for (size_t j = 0; j < P.devices[d].places.size(); ++j)
+                if (P.devices[d].places[j].gate_column >= t) any.push_back(place[d][j]);
+            col[d].push_back(any.empty() ? fal() : z3::mk_or(any));
+        }
+    // The gate column of a is less than that of b.
+    auto less = [&](int a, int b) {
+        z3::expr_vector all(c);
+        for (int t = 0; t <= top; ++t) all.push_back(z3::implies(col[a][t], col[b][t + 1]));
+        all.push_back(!col[a][top + 1]);
+        return z3::mk_and(all);
+    };
+    for (size_t k = 0; k < P.clusters.size(); ++k) {
+        const Cluster& K = P.clusters[k];
+        z3::expr f = c.bool_const(("cflip_" + K.name).c_str());
+        cflip.push_back(f);
+        for (const std::vector<int>* list : {&K.n, &K.p})
+            for (size_t i = 0; i + 1 < list->size(); ++i) {
+                hard.push_back(z3::implies(!f, less((*list)[i], (*list)[i + 1])));
+                hard.push_back(z3::implies(f, less((*list)[i + 1], (*list)[i])));
+            }
+    }
+    auto members = [&](const Cluster& K) {
+        std::vector<int> all = K.n;
+        all.insert(all.end(), K.p.begin(), K.p.end());
+        return all;
+    };
+    for (size_t a = 0; a < P.clusters.size(); ++a)
+        for (size_t b = a + 1; b < P.clusters.size(); ++b) {
+            z3::expr before = c.bool_const(("before_" + P.clusters[a].name + "_" + P.clusters[b].name).c_str());
+            for (int x : members(P.clusters[a]))
+                for (int y : members(P.clusters[b])) {
+                    hard.push_back(z3::implies(before, less(x, y)));
+                    hard.push_back(z3::implies(!before, less(y, x)));
+                }
+        }
+}
+
+// The density bound, a consequence of constraint 8 stated from the start: at every vertical line
+// between two node abscissae, a net with used nodes on both sides has an arc across the line that
+// carries it. Across one line each arc carries one net, so the nets that cross are at most the arcs
+// that cross there, on every layer. Rails and nets with a fixed node are left out.
+void Encoding::density() {
+    std::vector<Coord> xs;
+    for (auto& n : P.nodes)
+        if (n.layer != Layer::rail) xs.push_back(n.x);
+    std::sort(xs.begin(), xs.end());
+    xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+    if (xs.size() < 2) return;
+    auto index = [&](Coord x) { return static_cast<int>(std::lower_bound(xs.begin(), xs.end(), x) - xs.begin()); };
+    const int X = static_cast<int>(xs.size());
+    std::vector<int> at(V, -1);
+    for (int v = 0; v < V; ++v)
+        if (P.nodes[v].layer != Layer::rail) at[v] = index(P.nodes[v].x);
+    std::vector<bool> fixed_net(K + 1, false);
+    for (auto& n : P.nodes) fixed_net[n.net] = true;
+    for (int n = 1; n <= K; ++n) {
+        if (fixed_net[n]) continue;
+        std::vector<z3::expr_vector> here;
+        for (int i = 0; i < X; ++i) here.emplace_back(c);
+        for (int v = 0; v < V; ++v)
+            if (at[v] >= 0 && !P.nodes[v].net) here[at[v]].push_back(is(v, n));
+        std::vector<z3::expr> left, right(X, fal());
+        z3::expr acc = fal();
+        for (int i = 0; i < X; ++i) {
+            z3::expr l = c.bool_const(("west_" + std::to_string(n) + "_" + std::to_string(i)).c_str());
+            hard.push_back(z3::implies(acc || z3::mk_or(here[i]), l));
+            left.push_back(l);
+            acc = l;
+        }
+        acc = fal();
+        for (int i = X - 1; i >= 0; --i) {
+            z3::expr r = c.bool_const(("east_" + std::to_string(n) + "_" + std::to_string(i)).c_str());
+            hard.push_back(z3::implies(acc || z3::mk_or(here[i]), r));
+            right[i] = r;
+            acc = r;
+        }
+        for (int i = 0; i + 1 < X; ++i) {
+            z3::expr_vector across(c);
+            across.push_back(!left[i]);
+            across.push_back(!right[i + 1]);
+            for (size_t e = 0; e < P.edges.size(); ++e) {
+                int a = at[P.edges[e].a], b = at[P.edges[e].b];
+                if (a < 0 || b < 0 || std::min(a, b) > i || std::max(a, b) <= i) continue;
+                across.push_back(on[e] && is(P.edges[e].a, n));
+            }
+            for (auto& [a, b] : P.touch) {
+                int ia = at[a], ib = at[b];
+                if (ia < 0 || ib < 0 || std::min(ia, ib) > i || std::max(ia, ib) <= i) continue;
+                if (P.nodes[a].net || P.nodes[b].net) continue;
+                across.push_back(is(a, n) && is(b, n));
+            }
+            hard.push_back(z3::mk_or(across));
         }
     }
 }
@@ -455,6 +581,7 @@ Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options)
     Solution S;
     S.rlimit_given = C.rlimit;
     S.connectivity = options.connectivity;
+    S.scheme = Scheme::whole;
     z3::set_param("smt.random_seed", 0);
     z3::set_param("sat.random_seed", 0);
     z3::context c;
@@ -496,6 +623,8 @@ Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options)
     // A check counts only once its solution is connected: while a net is in pieces, its cuts join
     // the pool and the check is repeated under the same bound.
     std::unique_ptr<z3::model> best;
+    // The cuts also go to `also` (the master), where they hold as well.
+    z3::solver* also = nullptr;
     auto check = [&](z3::solver& s, const z3::expr_vector& a, const char* what) {
         for (;;) {
             budget(s, what);
@@ -519,11 +648,18 @@ Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options)
             ++S.rounds;
             for (auto& cut : cuts) {
                 s.add(E.clause(cut));
+                if (also && also != &s) also->add(E.clause(cut));
                 S.cuts.push_back(std::move(cut));
             }
         }
     };
     z3::solver sol(c, "QF_FD");
+    if (options.scheme == Scheme::master && !options.fixed) {
+        // The placement cuts are only as strong as the cores are small.
+        z3::params p(c);
+        p.set("core.minimize", true);
+        sol.set(p);
+    }
     for (unsigned j = 0; j < E.hard.size(); ++j) sol.add(E.hard[j]);
     for (auto& cut : S.cuts) sol.add(E.clause(cut));
 
@@ -588,6 +724,183 @@ Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options)
             }
             S.levels = {{"width_sites", F.width, "min"}, {"least_access", least, "max"}, {"sum_access", sum, "max"}};
         }
+        S.seconds = seconds();
+        return S;
+    }
+
+    // PLACEMENT FIRST (architecture section 3)
+    // The master holds the whole problem but connectivity, which it meets only through the pooled
+    // cuts and the density bound, so that its access is a bound from the placement. Each placement
+    // it proposes gets a routing call on `sol` (the placement behind one assumption a device); a
+    // placement that does not route, or does not beat the best access found, is cut from the master
+    // by the unsat core of that call.
+    if (options.scheme == Scheme::master && lazy) {
+        S.scheme = Scheme::master;
+        z3::solver master(c, "QF_FD");
+        for (unsigned j = 0; j < E.hard.size(); ++j) master.add(E.hard[j]);
+        for (auto& cut : S.cuts) master.add(E.clause(cut));
+        also = &master;
+        const int D = static_cast<int>(P.devices.size());
+        auto cut_of = [&](const PlacementCut& pc) {
+            z3::expr_vector any(c);
+            for (auto& a : pc.devices) any.push_back(!E.at(a.device, a.place, a.flip));
+            if (pc.width) any.push_back(E.ge(pc.width + 1));
+            if (pc.least >= 0) any.push_back(!E.better(pc.least, pc.sum));
+            return z3::mk_or(any);
+        };
+        for (auto& pc : options.placement_pool) {
+            master.add(cut_of(pc));
+            S.placement_cuts.push_back(pc);
+        }
+        bool have = false;
+        double master_seconds = 0;
+        long least = 0, sum = 0;
+        int width = 0;
+        for (int w = 1; w <= P.max_sites && !have; ++w) {
+            for (;;) {
+                z3::expr_vector a(c);
+                a.push_back(!E.ge(w + 1));
+                if (have) a.push_back(E.better(least, sum));
+                budget(master, "the master");
+                const double m0 = seconds();
+                z3::check_result r = master.check(a);
+                master_seconds = seconds() - m0;
+                spent = rlimit_count(master.statistics());
+                if (r == z3::unknown)
+                    throw SolveError(C.name + ": z3 ended unknown (" + master.reason_unknown() + ") in the master at " + std::to_string(w) +
+                                     " sites after rlimit count " + std::to_string(spent) + " of " + std::to_string(C.rlimit) + "; nothing written");
+                if (r == z3::unsat) {
+                    if (options.trace)
+                        std::cerr << "elgen: the master has no placement left at " << w << " sites" << (have ? " above the best access" : "")
+                                  << ", rlimit count " << spent << ", " << seconds() << " s\n";
+                    break;
+                }
+                ++S.master_calls;
+                if (!S.width_bound) S.width_bound = w;
+                z3::model m = master.get_model();
+                // The placement, each device behind a label of its own.
+                std::vector<PlacementCut::At> placed;
+                z3::expr_vector labels(c);
+                for (int d = 0; d < D; ++d) {
+                    PlacementCut::At at{d, -1, m.eval(E.flip[d], true).is_true()};
+                    for (size_t j = 0; j < E.place[d].size(); ++j)
+                        if (m.eval(E.place[d][j], true).is_true()) at.place = static_cast<int>(j);
+                    placed.push_back(at);
+                    z3::expr label = c.bool_const(("call_" + std::to_string(S.master_calls) + "_" + P.devices[d].device->name).c_str());
+                    sol.add(z3::implies(label, E.at(d, at.place, at.flip)));
+                    labels.push_back(label);
+                }
+                if (options.trace) {
+                    std::cerr << "elgen: master call " << S.master_calls << " at " << w << " sites, after " << seconds() << " s, places";
+                    for (auto& at : placed)
+                        std::cerr << " " << P.devices[at.device].device->name << "@" << P.devices[at.device].places[at.place].gate_column << (at.flip ? "f" : "");
+                    std::cerr << "\n";
+                }
+                z3::expr wide_label = c.bool_const(("call_" + std::to_string(S.master_calls) + "_width").c_str());
+                sol.add(z3::implies(wide_label, !E.ge(w + 1)));
+                // Route, and while it routes, raise the best access on this placement.
+                for (;;) {
+                    z3::expr_vector assumed = labels;
+                    assumed.push_back(wide_label);
+                    z3::expr better_label = c.bool_const(("call_" + std::to_string(S.master_calls) + "_better_" + std::to_string(least) + "_" +
+                                                          std::to_string(sum) + (have ? "" : "_any")).c_str());
+                    if (have) {
+                        sol.add(z3::implies(better_label, E.better(least, sum)));
+                        assumed.push_back(better_label);
+                    }
+                    ++S.routing_calls;
+                    if (check(sol, assumed, "a routing call")) {
+                        if (options.trace) std::cerr << "elgen: master call " << S.master_calls << " at " << w << " sites routes, " << seconds() << " s\n";
+                        have = true;
+                        width = w;
+                        S.net.clear(), S.on.clear(), S.flag.clear(), S.place.clear(), S.flip.clear(), S.access.clear();
+                        take();
+                        least = E.per_pin.empty() ? 0 : -1, sum = 0;
+                        for (auto& pts : E.per_pin) {
+                            long count = 0;
+                            for (unsigned j = 0; j < pts.size(); ++j) count += truth(pts[j]);
+                            least = least < 0 ? count : std::min(least, count);
+                            sum += count;
+                        }
+                        if (E.per_pin.empty()) break;  // nothing to raise: the first routed placement is the optimum
+                        continue;
+                    }
+                    z3::expr_vector core = sol.unsat_core();
+                    PlacementCut pc;
+                    for (unsigned j = 0; j < core.size(); ++j) {
+                        for (int d = 0; d < D; ++d)
+                            if (z3::eq(core[j], labels[d])) pc.devices.push_back(placed[d]);
+                        if (z3::eq(core[j], wide_label)) pc.width = w;
+                        if (have && z3::eq(core[j], better_label)) pc.least = least, pc.sum = sum;
+                    }
+                    std::sort(pc.devices.begin(), pc.devices.end(), [](auto& x, auto& y) { return x.device < y.device; });
+                    if (options.trace)
+                        std::cerr << "elgen: master call " << S.master_calls << " at " << w << " sites (master " << master_seconds << " s): " << (pc.least >= 0 ? "no better access" : "unroutable")
+                                  << ", cut names " << pc.devices.size() << " devices" << (pc.width ? " and the width" : "") << ", " << S.cuts.size()
+                                  << " connectivity cuts, rlimit count " << spent << ", " << seconds() << " s\n";
+                    master.add(cut_of(pc));
+                    S.placement_cuts.push_back(pc);
+                    break;
+                }
+                if (have && E.per_pin.empty()) break;
+            }
+        }
+        if (!have) throw SolveError(C.name + ": the grid problem is infeasible at up to " + std::to_string(P.max_sites) + " sites: no placement routes");
+        also = nullptr;
+        S.rlimit_used = spent;
+        S.sites = width;
+        S.levels = {{"width_sites", width, "min"}, {"least_access", least, "max"}, {"sum_access", sum, "max"}};
+
+        // RE-PROOF, stage by stage in fresh solvers: the solution, every variable fixed, accepted
+        // with every net in one piece; every connectivity cut by its form; every placement cut
+        // against its own condition (no routing, or no access above its best, under its literals,
+        // every other device free); then the master with every cut, unsat below the width and for a
+        // better access.
+        {
+            Fixed whole_layout;
+            whole_layout.width = width;
+            whole_layout.place = S.place;
+            whole_layout.flip = S.flip;
+            whole_layout.routing = true;
+            whole_layout.net = S.net;
+            whole_layout.on = S.on;
+            whole_layout.flag = S.flag;
+            z3::solver accept(c, "QF_FD");
+            for (unsigned j = 0; j < E.hard.size(); ++j) accept.add(E.hard[j]);
+            z3::expr_vector all(c);
+            for (auto& [name, condition] : E.fixed(whole_layout)) all.push_back(condition);
+            if (!check(accept, all, "the re-proof's check of the solution"))
+                throw SolveError(C.name + ": the re-proof refuses the solution as a whole layout; nothing written");
+        }
+        for (size_t i = 0; i < S.cuts.size(); ++i) check_cut(P, S.cuts[i], C.name + ": cut " + std::to_string(i));
+        z3::solver again(c, "QF_FD");
+        for (unsigned j = 0; j < E.hard.size(); ++j) again.add(E.hard[j]);
+        for (auto& cut : S.cuts) again.add(E.clause(cut));
+        const size_t before = S.cuts.size();
+        for (size_t i = 0; i < S.placement_cuts.size(); ++i) {
+            const PlacementCut& pc = S.placement_cuts[i];
+            z3::expr_vector a(c);
+            for (auto& at : pc.devices) a.push_back(E.at(at.device, at.place, at.flip));
+            if (pc.width) a.push_back(!E.ge(pc.width + 1));
+            if (pc.least >= 0) a.push_back(E.better(pc.least, pc.sum));
+            if (check(again, a, "the re-proof of a placement cut"))
+                throw SolveError(C.name + ": the re-proof routes placement cut " + std::to_string(i) + "; nothing written");
+        }
+        for (size_t i = before; i < S.cuts.size(); ++i) check_cut(P, S.cuts[i], C.name + ": cut " + std::to_string(i));
+        z3::solver whole(c, "QF_FD");
+        for (unsigned j = 0; j < E.hard.size(); ++j) whole.add(E.hard[j]);
+        for (auto& cut : S.cuts) whole.add(E.clause(cut));
+        for (auto& pc : S.placement_cuts) whole.add(cut_of(pc));
+        z3::expr narrower = width > 1 ? !E.ge(width) : c.bool_val(false);
+        whole.add(narrower || (E.width_is(width) && E.better(least, sum)));
+        budget(whole, "the re-proof of the master");
+        z3::check_result r = whole.check();
+        spent = rlimit_count(whole.statistics());
+        S.rlimit_reproof = spent - S.rlimit_used;
+        if (r == z3::unknown)
+            throw SolveError(C.name + ": z3 ended unknown (" + whole.reason_unknown() + ") in the re-proof of the master; nothing written");
+        if (r == z3::sat) throw SolveError(C.name + ": the re-proof's master has a placement the search did not decide; nothing written");
+        S.reproof = "unsat";
         S.seconds = seconds();
         return S;
     }

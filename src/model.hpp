@@ -31,6 +31,21 @@ struct Cut {
 };
 
 enum class Connectivity { cuts, ranks };
+// master: placement first, routing per placement (architecture section 3); whole: one model, kept to
+// measure the two against each other.
+enum class Scheme { master, whole };
+
+// A placement cut: some device named here is elsewhere, or the width is above `width` (when it is not
+// 0), or the access is not above (least, sum) (when least is not -1).
+struct PlacementCut {
+    struct At {
+        int device = 0, place = 0;
+        bool flip = false;
+    };
+    std::vector<At> devices;
+    int width = 0;
+    long least = -1, sum = -1;
+};
 
 // A fixed assignment read from its TOML file: the placement, and optionally every other variable.
 struct Fixed {
@@ -41,6 +56,13 @@ struct Fixed {
     bool routing = false;    // every variable fixed
     std::vector<int> net;    // per node, when routing
     std::vector<bool> on, flag;
+};
+
+// A cut file: connectivity cuts, each checked by its form, and placement cuts, each checked by its
+// form on reading and by its condition in the re-proof.
+struct CutPool {
+    std::vector<Cut> cuts;
+    std::vector<PlacementCut> placement;
 };
 
 struct Solution {
@@ -59,6 +81,10 @@ struct Solution {
     std::vector<Cut> cuts;  // the pool at the end
     std::vector<std::string> core;  // an infeasible fixed assignment's unsat core: device names, width, routing
     Connectivity connectivity = Connectivity::cuts;
+    Scheme scheme = Scheme::master;
+    int master_calls = 0, routing_calls = 0;
+    std::vector<PlacementCut> placement_cuts;
+    int width_bound = 0;  // the least width at which the master has a placement before any placement cut
     double seconds = 0;
     bool feasible() const { return !net.empty(); }
 };
@@ -69,8 +95,11 @@ struct SolveError : std::runtime_error {
 
 struct SolveOptions {
     Connectivity connectivity = Connectivity::cuts;
+    Scheme scheme = Scheme::master;
     std::vector<Cut> pool;          // cuts to start from, each checked by its form
+    std::vector<PlacementCut> placement_pool;  // placement cuts to start from, re-proved with the optimum
     const Fixed* fixed = nullptr;   // a fixed assignment to decide instead of the optimum
+    bool trace = false;             // a line on stderr for each master call
 };
 
 // Throws SolveError on unknown (effort spent), infeasible or an unproved optimum. With a fixed
@@ -80,8 +109,8 @@ Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options 
 // Cut files and fixed assignments, each refused with an InputError naming the file when it does not
 // have the form of src/problem-format.md.
 void check_cut(const Problem& P, const Cut& cut, const std::string& where);
-std::vector<Cut> read_cuts(const Problem& P, const std::string& path);
-std::string cuts_json(const Problem& P, const std::vector<Cut>& cuts);
+CutPool read_cuts(const Problem& P, const std::string& path);
+std::string cuts_json(const Problem& P, const std::vector<Cut>& cuts, const std::vector<PlacementCut>& placement);
 Fixed read_fixed(const Problem& P, const std::string& path);
 // A solution as a fixed assignment of every variable, under a first line of the caller's.
 std::string fixed_toml(const Problem& P, const Solution& S, const std::string& first_line);

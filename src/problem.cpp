@@ -84,6 +84,7 @@ struct Builder {
     void devices();
     void access();
     void tap();
+    void clusters();
 };
 
 void Builder::geometry() {
@@ -575,6 +576,35 @@ void Builder::access() {
         }
 }
 
+// Clusters from the cell's TOML: every name a device of its row, each device once. A cell above six
+// devices places clusters, so each of its devices must be in one (architecture section 3).
+void Builder::clusters() {
+    std::map<std::string, int> index;
+    for (size_t d = 0; d < P.devices.size(); ++d) index[P.devices[d].device->name] = static_cast<int>(d);
+    std::map<int, std::string> seen;
+    for (auto& k : C.clusters) {
+        Cluster out;
+        out.name = k.name;
+        for (char row : {'n', 'p'}) {
+            for (auto& name : row == 'n' ? k.n : k.p) {
+                auto it = index.find(name);
+                if (it == index.end()) throw InputError(C.file, k.line, "cluster " + k.name + " names " + name + ", no device of the CDL");
+                if (P.devices[it->second].row != row)
+                    throw InputError(C.file, k.line, "cluster " + k.name + " lists " + name + " under '" + row + "', but it is a device of the other row");
+                if (seen.count(it->second))
+                    throw InputError(C.file, k.line, name + " is in cluster " + seen[it->second] + " and in cluster " + k.name);
+                seen[it->second] = k.name;
+                (row == 'n' ? out.n : out.p).push_back(it->second);
+            }
+        }
+        P.clusters.push_back(std::move(out));
+    }
+    if (P.devices.size() > 6)
+        for (size_t d = 0; d < P.devices.size(); ++d)
+            if (!seen.count(static_cast<int>(d)))
+                throw InputError(C.file, 0, "a cell above six devices places clusters, and " + P.devices[d].device->name + " is in none");
+}
+
 // A tap cell: a tap column on one vertical track, its ptap joined to VGND.
 void Builder::tap() {
     P.nets = {"VGND", "VPWR"};
@@ -604,6 +634,7 @@ Problem build_problem(const Rules& R, const CellSpec& C, const Netlist& N) {
     B.geometry();
     if (C.kind == "tap") {
         if (!N.devices.empty()) throw InputError(N.file, N.devices[0].line, "a tap cell has no devices");
+        if (!C.clusters.empty()) throw InputError(C.file, C.clusters[0].line, "a tap cell has no clusters");
         B.tap();
         return B.P;
     }
@@ -612,6 +643,7 @@ Problem build_problem(const Rules& R, const CellSpec& C, const Netlist& N) {
     B.grid();
     B.spacing();
     B.devices();
+    B.clusters();
     B.access();
     return B.P;
 }
@@ -654,7 +686,7 @@ void list(std::ostringstream& o, const char* key, const std::vector<T>& v, F ite
 std::string problem_json(const Problem& P) {
     std::ostringstream o;
     static const char* layer[] = {"li1", "met1", "poly", "rail", "tap"};
-    o << "{\n  \"format\": \"elbrix-grid-problem/2\",\n  \"generated_by\": \"elgen\",\n";
+    o << "{\n  \"format\": \"elbrix-grid-problem/3\",\n  \"generated_by\": \"elgen\",\n";
     o << "  \"cell\": " << quote(P.cell) << ",\n  \"max_sites\": " << P.max_sites << ",\n";
     list(o, "nets", P.nets, [](const std::string& n) { return quote(n); });
     list(o, "inputs", P.inputs, [](int n) { return std::to_string(n); });
@@ -699,7 +731,10 @@ std::string problem_json(const Problem& P) {
                std::to_string(a.node) + ", \"met1\": " + std::to_string(a.met1) + ", \"pads\": " + lists(a.pads) +
                ", \"stubs\": " + lists(a.stubs) + "}";
     });
-    o << "  \"pins\": " << ints(P.pins) << "\n";
+    o << "  \"pins\": " << ints(P.pins) << ",\n";
+    list(o, "clusters", P.clusters, [&](const Cluster& k) {
+        return "{\"name\": " + quote(k.name) + ", \"n\": " + ints(k.n) + ", \"p\": " + ints(k.p) + "}";
+    }, true);
     o << "}\n";
     return o.str();
 }

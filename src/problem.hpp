@@ -56,6 +56,12 @@ struct PDevice {
     std::vector<Place> places;
 };
 
+// A cluster (src/problem-format.md, constraint 9): devices by index, in the order they keep.
+struct Cluster {
+    std::string name;
+    std::vector<int> n, p;
+};
+
 struct Access {
     int net = 0;
     Coord x = 0, y = 0;
@@ -92,6 +98,7 @@ struct Problem {
     std::vector<int> forbidden_n, forbidden_p;
     std::vector<Access> access;
     std::vector<int> pins;  // signal ports' nets: each needs an access point
+    std::vector<Cluster> clusters;
     EdgeKinds kinds;
 
     int net_id(const std::string& name) const;  // 0 when the net is not in the problem

@@ -73,7 +73,7 @@ def points(problem):
 
 def test_lists_follow_the_geometry(make_problem):
     problem = make_problem()
-    assert problem["format"] == "elbrix-grid-problem/2"
+    assert problem["format"] == "elbrix-grid-problem/3"
     found = points(problem)
     for net in problem["pins"]:
         for point, lists in EXPECTED.items():

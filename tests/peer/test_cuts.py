@@ -41,6 +41,41 @@ CHANGES = [
 ]
 
 
+# hand.json has one device, MN, with places at gate columns 0 and 1, and 3 sites at most.
+PLACEMENT = [{"devices": [{"name": "MN", "gate_column": 1, "flip": True}], "width": 2, "least": -1, "sum": -1},
+             {"devices": [], "width": 0, "least": 1, "sum": 2}]
+BAD_PLACEMENT = [
+    ({"width": 4}, "placement_cuts[0].width: 4 is out of range 0..3"),
+    ({"width": -1}, "placement_cuts[0].width: -1 is out of range 0..3"),
+    ({"least": 1}, "placement_cuts[0]: names least and sum together or neither"),
+    ({"sum": -2, "least": -2}, "placement_cuts[0].least: -2 is out of range -1 or more"),
+    ({"devices": [{"name": "MX", "gate_column": 1, "flip": True}]}, "placement_cuts[0].devices[0].name: 'MX' is no device"),
+    ({"devices": [{"name": "MN", "gate_column": 2, "flip": True}]}, "placement_cuts[0].devices[0].gate_column: 2 is none"),
+    ({"devices": [{"name": "MN", "gate_column": 1, "flip": 1}]}, "placement_cuts[0].devices[0].flip: 1 is not a Boolean"),
+    ({"devices": [{"name": "MN", "gate_column": 1, "flip": True}] * 2}, "placement_cuts[0].devices[1].name: 'MN' is out"),
+    ({"devices": [{"name": "MN", "gate_column": 1}]}, "placement_cuts[0].devices[0]: is not {name, gate_column, flip}"),
+    ({"bound": 1}, "placement_cuts[0]: is not {devices, width, least, sum}"),
+]
+
+
+@pytest.mark.parametrize("change, message", BAD_PLACEMENT, ids=[message for _, message in BAD_PLACEMENT])
+def test_malformed_placement_cut_refused(change, message, tmp_path):
+    path = write(tmp_path, placement_cuts=[{**PLACEMENT[0], **change}])
+    with pytest.raises(PeerError) as error:
+        cuts.read(path, load(HAND))
+    assert str(error.value).startswith(f"{path}: {message}")
+
+
+def test_placement_cuts_read_and_written_back(tmp_path):
+    problem = load(HAND)
+    _, placement = cuts.read(write(tmp_path), problem)
+    assert placement == [cuts.PlacementCut(((0, 1, True),), 2, -1, -1), cuts.PlacementCut((), 0, 1, 2)]
+    again = tmp_path / "again.json"
+    cuts.write(again, problem, [], placement)
+    assert cuts.read(again, problem) == ([], placement)
+    assert json.loads(again.read_text())["placement_cuts"] == PLACEMENT
+
+
 def write(tmp_path, changes=(), **top):
     records = json.loads(json.dumps(VALID))
     for (index, key), value in changes:
@@ -48,7 +83,8 @@ def write(tmp_path, changes=(), **top):
             del records[index][key]
         else:
             records[index][key] = value
-    text = {"format": cuts.FORMAT, "generated_by": "a test", "cell": "hand", "cuts": records, **top}
+    text = {"format": cuts.FORMAT, "generated_by": "a test", "cell": "hand", "cuts": records,
+            "placement_cuts": PLACEMENT, **top}
     path = tmp_path / "cuts.json"
     path.write_text(json.dumps(text))
     return path
@@ -63,7 +99,8 @@ def test_malformed_cut_refused(where, value, message, tmp_path):
 
 
 @pytest.mark.parametrize("top, message", [
-    ({"format": "elbrix-cuts/2"}, "format: 'elbrix-cuts/2' is not 'elbrix-cuts/1'"),
+    ({"format": "elbrix-cuts/1"}, "format: 'elbrix-cuts/1' is not 'elbrix-cuts/2'"),
+    ({"extra": 1}, "extra: is no key of a cut file"),
     ({"cell": "touch"}, "cell: 'touch' is not the problem's 'hand'"),
     ({"cuts": {}}, "cuts: is not a list"),
     ({"generated_by": 1}, "generated_by: is not a string"),
@@ -79,7 +116,7 @@ def test_missing_and_garbled_refused(tmp_path):
     problem = load(HAND)
     with pytest.raises(PeerError, match="absent.json: cannot be read"):
         cuts.load(tmp_path / "absent.json", problem)
-    (tmp_path / "garbled.json").write_text('{"format": "elbrix-cuts/1", "cuts": [{"net": 4')
+    (tmp_path / "garbled.json").write_text('{"format": "elbrix-cuts/2", "cuts": [{"net": 4')
     with pytest.raises(PeerError, match="garbled.json: not JSON"):
         cuts.load(tmp_path / "garbled.json", problem)
 

@@ -68,7 +68,7 @@ def test_spent_limit_is_unknown(tmp_path, capsys):
     (["--fixed", CASES / "fixed" / "absent.toml"], "absent.toml: cannot be read"),
     (["--fixed", CASES / "problem" / "hand.json"], "hand.json: not TOML"),
     (["--fixed", CASES / "fixed" / "routed.toml", "--cuts-in", CASES / "problem" / "hand.json"],
-     "hand.json: format: 'elbrix-grid-problem/2' is not 'elbrix-cuts/1'"),
+     "hand.json: format: 'elbrix-grid-problem/3' is not 'elbrix-cuts/2'"),
 ])
 def test_unreadable_input(args, message, tmp_path, capsys):
     out = tmp_path / "route.json"

@@ -50,13 +50,13 @@ def write_line(folder: Path, devices, max_sites: int, licons=None, name: str = "
                   for g in range(2, 2 * max_sites - 2)]
         records.append({"name": label, "row": row, "gate": net_id[gate], "source": net_id[source],
                         "drain": net_id[drain], "places": places})
-    problem = {"format": "elbrix-grid-problem/2", "generated_by": "tests/routing", "cell": name,
+    problem = {"format": "elbrix-grid-problem/3", "generated_by": "tests/routing", "cell": name,
                "max_sites": max_sites, "nets": nets, "inputs": [], "nodes": nodes, "edges": edges, "flags": [],
                "touch": [[index[f"poly:{k}"], index[f"poly:{k + 1}"]] for k in columns if k + 1 in columns],
                "clauses": clauses, "devices": records,
                "rows": {"n": {"forbidden_gate_distances": [0, 1, 3, 4]},
                         "p": {"forbidden_gate_distances": [0, 1, 3, 4]}},
-               "access": [], "pins": []}
+               "access": [], "pins": [], "clusters": []}
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.json"
     path.write_text(json.dumps(problem, indent=1) + "\n")

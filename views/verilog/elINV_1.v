@@ -28,7 +28,7 @@ module elINV_1 (
 
     specify
         // (rise, fall) ns: cell_rise, cell_fall at the middle entry, input transition 0.1225 ns, load 0.007746 pF
-        (A => Y) = (0.1131, 0.0990);
+        (A => Y) = (0.1131, 0.0989);
     endspecify
 endmodule
 `endcelldefine

@@ -5,8 +5,12 @@ import json
 import sys
 from pathlib import Path
 
-from . import compare, cuts, fixed, problem, report
+from . import bench, compare, cuts, fixed, master, problem
 from .model import CONNECTIVITY, DEFAULT_CONNECTIVITY, route, solve
+
+# The master learns from its routing calls' connectivity cuts as well as from their cores; with the
+# flow there are none, and tstNEXTW_1 took 33 master calls instead of 3 (tests/cases/gen/master).
+MASTER_CONNECTIVITY = "cuts"
 from .problem import PeerError
 
 EXIT_OPTIMAL, EXIT_FAILED, EXIT_INFEASIBLE = 0, 1, 3
@@ -37,14 +41,19 @@ def pool_in(grid: problem.Problem, path: Path | None) -> list[cuts.Cut]:
 
 
 def run(grid: problem.Problem, args, out: Path | None) -> dict:
-    result, pool = solve(grid, args.limit, args.connectivity, pool_in(grid, args.cuts_in))
+    connectivity, placement = cuts.read(args.cuts_in, grid) if args.cuts_in else ([], [])
+    if args.scheme == "whole":
+        result, pool = solve(grid, args.limit, args.connectivity, connectivity)
+        made = []
+    else:
+        result, pool, made = master.solve(grid, args.limit, args.connectivity, connectivity, placement)
     for level in result["levels"]:
         value = "-" if level["value"] is None else level["value"]
         print(f"peer: {grid.cell} {level['name']} {level['sense']} {value} {level['status']} ({effort(level)})",
               flush=True)
     write_json(out, result)
     if args.cuts_out:
-        cuts.write(args.cuts_out, grid, pool)
+        cuts.write(args.cuts_out, grid, pool, made)
     return result
 
 
@@ -87,8 +96,9 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     limit = {"type": positive, "default": 60.0, "dest": "limit", "metavar": "X",
              "help": "deterministic time limit of the whole solve, every level and round (default 60)"}
-    connectivity = {"choices": CONNECTIVITY, "default": DEFAULT_CONNECTIVITY,
-                    "help": f"connectivity as a single-commodity flow or as lazy cuts (default {DEFAULT_CONNECTIVITY})"}
+    connectivity = {"choices": CONNECTIVITY, "default": None,
+                    "help": f"connectivity as a single-commodity flow or as lazy cuts (default: cuts in the master scheme, "
+                            f"whose routing calls pool them into the master, else {DEFAULT_CONNECTIVITY})"}
     pool = {"cuts_in": "a cut file to start from", "cuts_out": "where to write the cuts at the end"}
 
     solve_parser = commands.add_parser("solve", help="solve one problem level by level")
@@ -113,6 +123,9 @@ def main(argv: list[str] | None = None) -> int:
     route_parser.add_argument("--fixed", type=Path, required=True)
     route_parser.add_argument("--out", type=Path)
 
+    for sub in (solve_parser, compare_parser, all_parser):
+        sub.add_argument("--scheme", choices=("master", "whole"), default="master",
+                         help="placement first with routing calls, or one model (default master)")
     for sub in (solve_parser, compare_parser, all_parser, route_parser):
         sub.add_argument("--connectivity", **connectivity)
         sub.add_argument("--max-deterministic-time", **limit)
@@ -120,23 +133,23 @@ def main(argv: list[str] | None = None) -> int:
         for dest, text in pool.items():
             sub.add_argument(f"--{dest.replace('_', '-')}", type=Path, metavar="FILE", help=text)
 
-    report_parser = commands.add_parser("report", help="write the generator's effort table")
-    report_parser.add_argument("--reports", type=Path, required=True)
-    report_parser.add_argument("--peer", type=Path, required=True)
-    report_parser.add_argument("--run", required=True, help="the run that made the figures, named in the first line")
-    report_parser.add_argument("--out", type=Path, required=True)
-    report_parser.add_argument("cells", nargs="+")
+    bench_parser = commands.add_parser("bench", help="the generator's benchmark: elgen and the peer on each cell")
+    bench_parser.add_argument("--elgen", type=Path, required=True)
+    bench_parser.add_argument("--rules", type=Path, required=True)
+    bench_parser.add_argument("--out", type=Path, required=True, help="a folder for each cell's records")
+    bench_parser.add_argument("--report", type=Path, required=True, help="the table, reports/generator.md")
+    bench_parser.add_argument("--run", required=True, help="the run that made the figures, named in the first line")
+    bench_parser.add_argument("--max-deterministic-time", **limit)
+    bench_parser.add_argument("--table-only", dest="run_solvers", action="store_false",
+                              help="write the table from the records already in --out")
+    bench_parser.add_argument("cells", nargs="+", help="cell folders, cells/CELL")
     args = parser.parse_args(argv)
+    if getattr(args, "connectivity", "") is None:
+        master_scheme = getattr(args, "scheme", "whole") == "master"
+        args.connectivity = MASTER_CONNECTIVITY if master_scheme else DEFAULT_CONNECTIVITY
 
-    if args.command == "report":
-        try:
-            text = report.write(args.cells, args.reports, args.peer, args.run)
-        except (PeerError, KeyError) as error:
-            print(f"peer: report: {error}")
-            return EXIT_FAILED
-        args.out.parent.mkdir(parents=True, exist_ok=True)
-        args.out.write_text(text)
-        return EXIT_OPTIMAL
+    if args.command == "bench":
+        return bench.main(args)
 
     if args.command == "route":
         return routing(args)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .problem import PeerError, Problem, _Reader, read_bytes, read_header
 
-FORMAT = "elbrix-cuts/1"
+FORMAT = "elbrix-cuts/2"
 
 
 @dataclass(frozen=True)
@@ -17,6 +17,16 @@ class Cut:
     inside: tuple[int, ...]
     edges: tuple[int, ...]  # edges leaving inside
     outside: tuple[int, ...]  # outer nodes of touching pairs leaving inside
+
+
+@dataclass(frozen=True)
+class PlacementCut:
+    # Some device named is elsewhere or flipped the other way, or the width is above `width` (when
+    # it is not 0), or the access is not above (least, sum) (when they are not -1).
+    devices: tuple[tuple[int, int, bool], ...]  # (device, index of its place, flip), ascending devices
+    width: int = 0
+    least: int = -1
+    sum: int = -1
 
 
 def leaving(problem: Problem, inside: frozenset[int]) -> tuple[tuple[int, ...], tuple[int, ...]]:
@@ -102,11 +112,18 @@ def _differ(r: _Reader, where: str, kind: str, listed: tuple[int, ...], expected
 
 
 def load(path: str | Path, problem: Problem) -> list[Cut]:
+    return read(path, problem)[0]
+
+
+def read(path: str | Path, problem: Problem) -> tuple[list[Cut], list[PlacementCut]]:
     path = Path(path)
     r = _Reader(path)
     top, cell = read_header(r, path, read_bytes(path), FORMAT)
     if cell != problem.cell:
         r.fail("cell", f"{cell!r} is not the problem's {problem.cell!r}")
+    extra = sorted(set(top) - {"format", "generated_by", "cell", "cuts", "placement_cuts"})
+    if extra:
+        r.fail(extra[0], "is no key of a cut file")
 
     last_node = len(problem.nodes) - 1
     cuts = []
@@ -126,15 +143,57 @@ def load(path: str | Path, problem: Problem) -> list[Cut]:
         _differ(r, f"{at}.edges", "edge", edges, expected_edges)
         _differ(r, f"{at}.outside", "node", outside, expected_outside)
         cuts.append(Cut(net, u, v, inside, edges, outside))
-    return cuts
+
+    # PLACEMENT CUTS: devices by name, in the problem's order and each once, at one of their places;
+    # the width 0 or 1 .. max_sites; least and sum both -1 or both from 0.
+    names = {device.name: d for d, device in enumerate(problem.devices)}
+    placement = []
+    for i, item in enumerate(r.array(r.field(top, "placement_cuts", ""), "placement_cuts")):
+        at = f"placement_cuts[{i}]"
+        if not isinstance(item, dict) or set(item) != {"devices", "width", "least", "sum"}:
+            r.fail(at, "is not {devices, width, least, sum}")
+        width = r.integer(item["width"], f"{at}.width", 0, problem.max_sites)
+        least = r.integer(item["least"], f"{at}.least", -1)
+        total = r.integer(item["sum"], f"{at}.sum", -1)
+        if (least < 0) != (total < 0):
+            r.fail(at, "names least and sum together or neither")
+        devices, last = [], -1
+        for k, entry in enumerate(r.array(item["devices"], f"{at}.devices")):
+            where = f"{at}.devices[{k}]"
+            if not isinstance(entry, dict) or set(entry) != {"name", "gate_column", "flip"}:
+                r.fail(where, "is not {name, gate_column, flip}")
+            name = r.string(entry["name"], f"{where}.name")
+            if name not in names:
+                r.fail(f"{where}.name", f"{name!r} is no device of the problem")
+            d = names[name]
+            if d <= last:
+                r.fail(f"{where}.name", f"{name!r} is out of the problem's order or named twice")
+            last = d
+            if not isinstance(entry["flip"], bool):
+                r.fail(f"{where}.flip", f"{entry['flip']!r} is not a Boolean")
+            column = r.integer(entry["gate_column"], f"{where}.gate_column", 0)
+            places = [j for j, place in enumerate(problem.devices[d].places) if place.gate_column == column]
+            if not places:
+                r.fail(f"{where}.gate_column", f"{column} is none of {name}'s places")
+            devices.append((d, places[0], entry["flip"]))
+        placement.append(PlacementCut(tuple(devices), width, least, total))
+    return cuts, placement
 
 
-def write(path: str | Path, problem: Problem, cuts: list[Cut]):
+def write(path: str | Path, problem: Problem, cuts: list[Cut], placement=()):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     records = [json.dumps({"net": cut.net, "u": cut.u, "v": cut.v, "inside": list(cut.inside),
                            "edges": list(cut.edges), "outside": list(cut.outside)}) for cut in cuts]
+    kept = [json.dumps({"devices": [{"name": problem.devices[d].name,
+                                     "gate_column": problem.devices[d].places[k].gate_column, "flip": flip}
+                                    for d, k, flip in cut.devices],
+                        "width": cut.width, "least": cut.least, "sum": cut.sum}) for cut in placement]
     head = {"format": FORMAT, "generated_by": "elbrix.peer", "cell": problem.cell}
     lines = [f" {json.dumps(key)}: {json.dumps(value)}," for key, value in head.items()]
-    body = ",\n".join(f"  {record}" for record in records)
-    path.write_text("{\n" + "\n".join(lines) + (f'\n "cuts": [\n{body}\n ]\n}}\n' if records else '\n "cuts": []\n}\n'))
+
+    def block(key, items, last):
+        body = ",\n".join(f"  {item}" for item in items)
+        return f' "{key}": [\n{body}\n ]{"" if last else ","}' if items else f' "{key}": []{"" if last else ","}'
+    path.write_text("{\n" + "\n".join(lines) + "\n" + block("cuts", records, False) + "\n"
+                    + block("placement_cuts", kept, True) + "\n}\n")

@@ -18,9 +18,11 @@ DEFAULT_CONNECTIVITY = "flow"
 
 class Encoding:
     # With cuts the model leaves out constraint 8 and is exact only under Search, which adds cuts
-    # round by round. The flow is the default here because it is exact on its own.
+    # round by round. The flow is the default here because it is exact on its own. "none" leaves
+    # out constraint 8 for good: the master of the placement-first search, which holds the density
+    # bound instead.
     def __init__(self, problem: Problem, connectivity: str = "flow"):
-        if connectivity not in CONNECTIVITY:
+        if connectivity not in CONNECTIVITY + ("none",):
             raise PeerError(f"connectivity {connectivity!r} is not one of {', '.join(CONNECTIVITY)}")
         self.problem = p = problem
         self.connectivity = connectivity
@@ -77,6 +79,25 @@ class Encoding:
             self.choice.append(chosen)
             self.flip.append(flip)
 
+        # CLUSTERS (constraint 9), on each device's gate column
+        self.col = []
+        for d, device in enumerate(p.devices):
+            columns = [place.gate_column for place in device.places]
+            col = m.new_int_var(min(columns), max(columns), f"col_{d}")
+            m.add(col == sum(column * pick for column, pick in zip(columns, self.choice[d])))
+            self.col.append(col)
+        for k, cluster in enumerate(p.clusters):
+            flipped = m.new_bool_var(f"cflip_{k}")
+            for order in (cluster.n, cluster.p):
+                for a, b in zip(order, order[1:]):
+                    m.add(self.col[a] < self.col[b]).only_enforce_if(flipped.Not())
+                    m.add(self.col[a] > self.col[b]).only_enforce_if(flipped)
+        for (i, one), (j, other) in combinations(enumerate(p.clusters), 2):
+            before = m.new_bool_var(f"before_{i}_{j}")
+            for x, y in product(one.n + one.p, other.n + other.p):
+                m.add(self.col[x] < self.col[y]).only_enforce_if(before)
+                m.add(self.col[y] < self.col[x]).only_enforce_if(before.Not())
+
         # ROWS
         for d1, d2 in combinations(range(len(p.devices)), 2):
             row = p.devices[d1].row
@@ -92,6 +113,8 @@ class Encoding:
             arcs = [(edge.a, edge.b, on) for edge, on in zip(p.edges, self.on)] + [(a, b, None) for a, b in p.touch]
             for n in nets:
                 self.connect(n, arcs)
+        elif connectivity == "none":
+            self.density()
 
         # ACCESS POINTS
         # A hit implies its conditions but not the converse: both access levels maximise, and a pin
@@ -116,6 +139,47 @@ class Encoding:
             m.add(self.least <= sum(hits))
         self.total = m.new_int_var(0, len(p.access), "total")
         m.add(self.total == sum(sum(hits) for hits in self.count.values()))
+
+    def density(self):
+        # The density bound (src/problem-format.md, placement first): at every line between two
+        # consecutive abscissae of the nodes that are not rails, a net with no fixed node that has
+        # a used node on each side has an arc across the line that carries it.
+        m, p = self.model, self.problem
+        xs = sorted({node.x for node in p.nodes if node.layer != "rail"})
+        at = [xs.index(node.x) if node.layer != "rail" else -1 for node in p.nodes]
+        fixed = {node.net for node in p.nodes if node.net}
+        arcs = [(edge.a, edge.b, on) for edge, on in zip(p.edges, self.on)] + [(a, b, None) for a, b in p.touch]
+        arcs = [(a, b, on) for a, b, on in arcs
+                if at[a] >= 0 and at[b] >= 0 and at[a] != at[b] and not p.nodes[a].net and not p.nodes[b].net]
+        for n in range(1, len(p.nets) + 1):
+            if n in fixed:
+                continue
+            here = [[] for _ in xs]
+            for v, node in enumerate(p.nodes):
+                if at[v] >= 0 and not node.net:
+                    here[at[v]].append(self.carry[v][n])
+            west, east = [], [None] * len(xs)
+            for i in range(len(xs)):
+                side = m.new_bool_var(f"west_{n}_{i}")
+                for lit in here[i] + west[-1:]:
+                    m.add_implication(lit, side)
+                west.append(side)
+            for i in reversed(range(len(xs))):
+                side = m.new_bool_var(f"east_{n}_{i}")
+                for lit in here[i] + ([east[i + 1]] if i + 1 < len(xs) else []):
+                    m.add_implication(lit, side)
+                east[i] = side
+            carries = []
+            for a, b, on in arcs:
+                carry = m.new_bool_var(f"carries_{n}_{a}_{b}")
+                m.add_implication(carry, self.carry[a][n])
+                m.add_implication(carry, self.carry[b][n])
+                if on is not None:
+                    m.add_implication(carry, on)
+                carries.append((min(at[a], at[b]), max(at[a], at[b]), carry))
+            for i in range(len(xs) - 1):
+                m.add_bool_or([west[i].Not(), east[i + 1].Not()]
+                              + [carry for low, high, carry in carries if low <= i < high])
 
     def fix_width(self, sites: int):
         domain = self.model.proto.variables[self.width.index].domain

@@ -5,7 +5,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-FORMAT = "elbrix-grid-problem/2"
+FORMAT = "elbrix-grid-problem/3"
 KINDS = ("used", "on", "flag")
 ROWS = ("n", "p")
 
@@ -27,6 +27,7 @@ class Node:
     layer: str
     min_sites: int
     net: int  # 0 when free
+    x: float = 0.0  # um, informative; the density bound orders nodes by it
 
 
 @dataclass(frozen=True)
@@ -73,6 +74,13 @@ class Access:
 
 
 @dataclass(frozen=True)
+class Cluster:
+    name: str
+    n: tuple[int, ...]  # device indices in the order kept, left to right unless the cluster is flipped
+    p: tuple[int, ...]
+
+
+@dataclass(frozen=True)
 class Problem:
     path: Path
     digest: str  # sha256 of the file
@@ -89,6 +97,7 @@ class Problem:
     forbidden: dict[str, frozenset[int]]  # row to forbidden gate distances
     access: tuple[Access, ...]
     pins: tuple[int, ...]  # signal ports' nets, each needing an access point
+    clusters: tuple[Cluster, ...] = ()
 
 
 class _Reader:
@@ -193,12 +202,12 @@ def load(path: str | Path) -> Problem:
     nodes = []
     for i, item in enumerate(r.array(r.field(top, "nodes", ""), "nodes")):
         at = f"nodes[{i}]"
-        r.number(r.field(item, "x", at), f"{at}.x")
+        x = r.number(r.field(item, "x", at), f"{at}.x")
         r.number(r.field(item, "y", at), f"{at}.y")
         nodes.append(Node(r.string(r.field(item, "name", at), f"{at}.name"),
                           r.string(r.field(item, "layer", at), f"{at}.layer"),
                           r.integer(r.field(item, "min_sites", at), f"{at}.min_sites", 1),
-                          r.integer(r.field(item, "net", at), f"{at}.net", 0, count)))
+                          r.integer(r.field(item, "net", at), f"{at}.net", 0, count), x))
     last_node = len(nodes) - 1
 
     edges = []
@@ -277,6 +286,30 @@ def load(path: str | Path) -> Problem:
         if point.net not in pins:
             r.fail(f"access[{i}].net", f"{point.net} is no net of pins")
 
+    # CLUSTERS (constraint 9)
+    clusters, names, owner = [], set(), {}
+    for i, item in enumerate(r.array(r.field(top, "clusters", ""), "clusters")):
+        at = f"clusters[{i}]"
+        if not isinstance(item, dict) or set(item) != {"name", "n", "p"}:
+            r.fail(at, "is not {name, n, p}")
+        name = r.string(item["name"], f"{at}.name")
+        if name in names:
+            r.fail(f"{at}.name", f"{name!r} is named twice")
+        names.add(name)
+        rows = {}
+        for row in ROWS:
+            rows[row] = tuple(r.integer(d, f"{at}.{row}[{k}]", 0, len(devices) - 1)
+                              for k, d in enumerate(r.array(item[row], f"{at}.{row}")))
+            for d in rows[row]:
+                if devices[d].row != row:
+                    r.fail(f"{at}.{row}", f"device {d} is a device of the other row")
+                if d in owner:
+                    r.fail(f"{at}.{row}", f"device {d} is also in cluster {owner[d]!r}")
+                owner[d] = name
+        if not rows["n"] and not rows["p"]:
+            r.fail(at, "names no device")
+        clusters.append(Cluster(name, rows["n"], rows["p"]))
+
     return Problem(path, hashlib.sha256(raw).hexdigest(), cell, max_sites, nets, inputs, tuple(nodes),
                    tuple(edges), tuple(flags), tuple(touch), clauses, tuple(devices), forbidden, tuple(access),
-                   pins)
+                   pins, tuple(clusters))

@@ -1,0 +1,17 @@
+name = "tstFLIP_1"
+kind = "logic"
+inputs = []
+outputs = []
+
+[solve]
+rlimit = 100000000
+max_sites = 6
+
+[[cluster]]
+name = "pulldown"
+n = ["MNA", "MNB"]
+p = ["MPA"]            # MPA again in pullup
+
+[[cluster]]
+name = "pullup"
+p = ["MPA", "MPB"]

@@ -1,0 +1,16 @@
+name = "tstFLIP_1"
+kind = "logic"
+inputs = []
+outputs = []
+
+[solve]
+rlimit = 100000000
+max_sites = 6
+
+[[cluster]]
+name = "pulldown"
+n = ["MNA", "MNX"]      # no MNX in the CDL
+
+[[cluster]]
+name = "pullup"
+p = ["MPA", "MPB"]

@@ -37,20 +37,27 @@ each signal pin its own net to a port, runs `pin_access` and compares OpenROAD's
 with the scorer's, pin by pin, for the library and the hand-made cells of `tests/cases/access`. Any
 difference fails.
 
-elgen adds each net's connectivity lazily: it solves without it, finds each net's pieces and adds a
-cut for each piece until every net connects (*The grid problem*, `src/problem-format.md`, section
-Connectivity cuts). A fixed assignment (`elgen --fixed FILE`) decides one placement, or one whole
-layout, of a cell: elgen exits 0 when it routes or is accepted and draws it with its own emitters, and
-3 when it is unroutable or refused, naming the devices of the unsat core. `python -m elbrix.peer
-route` decides the same file with CP-SAT.
+elgen places first and routes per placement (*The grid problem*, `src/problem-format.md`, section
+Placement first). A master, the whole problem without connectivity but with a density bound at every
+vertical line, proposes a placement; a routing call decides it, adding each net's connectivity
+lazily by cuts (section Connectivity cuts); a placement that does not route, or routes without
+beating the best access found, is cut from the master by the unsat core of its call. The optimum
+is re-proved stage by stage. A cell above six devices names clusters in its TOML (`[[cluster]]`:
+the order of its n and p devices); the master places clusters, which never interleave, and the
+report lists each order as fixed beforehand. `elgen --trace` prints each master call. A fixed
+assignment (`elgen --fixed FILE`) decides one placement, or one whole layout, of a cell: elgen exits
+0 when it routes or is accepted and draws it with its own emitters, and 3 when it is unroutable or
+refused, naming the devices of the unsat core. `python -m elbrix.peer route` decides the same file
+with CP-SAT.
 
-`make peer` solves every cell's grid problem (`build/problem/CELL.json`) again with the CP-SAT peer
-and fails unless it reaches elgen's optimum at every level; it also writes the generator's effort
-table, `build/reports/generator.md`. `make views` copies the built views that are committed
-(`views/` and `reports/generator.md`) from `build/`. `.ci/run` is CI: it installs, runs
-`make check`, and prints each stage's time and `signoff/pending`.
+`make peer` solves every cell's grid problem (`build/problem/CELL.json`) again with the CP-SAT peer,
+which runs the same search with its own encoding, and fails unless it reaches elgen's optimum at
+every level. `make views` copies the built views that are committed (`views/`) from `build/`.
+`.ci/run` is CI: it installs, runs `make check`, and prints each stage's time and
+`signoff/pending`.
 
-Four runs stay outside CI. `make access-baseline` scores and cross-checks eight
+Five runs stay outside CI. `make generator-bench` runs elgen and the peer side by side, one core
+each, on every cell with a layout of its own and on elMUX2B_1, and writes `reports/generator.md`. `make access-baseline` scores and cross-checks eight
 sky130_fd_sc_hd cells on unithd rows beside every Elbrix cell and writes `reports/access.md`.
 `make study` runs the select-edge study of elMUX2B_1 on its schematic (one ngspice thread per run,
 `--jobs` as many as the machine's cores) and writes `reports/mux2b-study.md`. `make mux2b-trial` is

@@ -16,6 +16,7 @@ knowledge. This note gives the meaning of each field. Both encodings must follow
 | `flag(f)` for each flag | bool | an optional shape (a contact extension) is drawn |
 | `place(d)` for each device | one of its `places` | the device's gate column |
 | `flip(d)` for each device | bool | source on the right instead of the left |
+| `cflip(k)` for each cluster | bool | the cluster's order read right to left |
 
 `used(v)` stands for `net(v) != 0`. Nets are numbered from 1 in the order of `nets`.
 
@@ -37,6 +38,12 @@ knowledge. This note gives the meaning of each field. Both encodings must follow
 8. **Connectivity.** An arc is a pair of nodes that is an edge that is on, or a touching pair whose
    nodes are both used. For every net, all used nodes of that net are connected by arcs.
    (By 2 and 3 an arc always joins two nodes of one net.)
+9. **Clusters.** Write `col(d)` for the gate column of device d's chosen place. For each cluster k
+   and each of its lists `n` and `p`, every device of the list has a smaller `col` than the next one
+   when `cflip(k)` is false, and a greater one when it is true. For two clusters a and b, either
+   every device of a has a smaller `col` than every device of b, or every device of b has a smaller
+   `col` than every device of a. Devices in no cluster are free. So the optimum is proved over what
+   the clusters leave free; the report lists each cluster's order as fixed beforehand.
 
 ## Objective
 
@@ -78,7 +85,7 @@ Equal values are compared between the two solvers, never layouts: equal-valued s
 
 | field | type | content |
 |---|---|---|
-| `format` | string | `elbrix-grid-problem/2` |
+| `format` | string | `elbrix-grid-problem/3` |
 | `generated_by`, `cell`, `max_sites` | | the writer, the cell, the widest width tried |
 | `nets` | list of strings | net names, ids 1 .. K |
 | `inputs` | list of net ids | input pins whose access is counted |
@@ -91,9 +98,11 @@ Equal values are compared between the two solvers, never layouts: equal-valued s
 | `rows` | `{n: {forbidden_gate_distances}, p: {...}}` | |
 | `access` | list of `{net, x, y, node, met1, pads, stubs}` | `pads` and `stubs` are non-empty lists of edge-index lists |
 | `pins` | list of net ids | the signal ports; every `access` entry's net is one of them |
+| `clusters` | list of `{name, n, p}` | device indices of the n and p row, in the order kept; each device in one cluster at most, each in the list of its own row, names unique; empty for a cell of six devices or fewer that names none |
 
 A file of another format, or one that lacks a field, holds an index out of range, a literal of
-another form or an empty `pads` or `stubs`, is refused by both readers.
+another form or an empty `pads` or `stubs`, or a cluster that names no device, a device twice or a
+device under the other row, is refused by both readers.
 
 ## Connectivity cuts
 
@@ -117,13 +126,74 @@ order, `edges` every edge that leaves it, ascending, and `outside` the outer nod
 pair that leaves it, ascending and each once. A reader checks each cut by this form against the
 problem, without a solver. It refuses a cut whose net is out of range, whose `u` is not inside or
 whose `v` is, whose lists are not ascending or hold an index out of range, or whose `edges` or
-`outside` differ in any member from the arcs that leave `inside`. A cut file is JSON:
+`outside` differ in any member from the arcs that leave `inside`. A cut file is JSON, and holds the placement cuts of the next section too:
 
 | field | content |
 |---|---|
-| `format` | `elbrix-cuts/1` |
+| `format` | `elbrix-cuts/2` |
 | `generated_by`, `cell` | the writer, the problem's cell |
 | `cuts` | list of cuts as above |
+| `placement_cuts` | list of `{devices, width, least, sum}`: `devices` a list of `{name, gate_column, flip}`, each device once and in the problem's order, at a gate column of one of its places; `width` 0 (none named) or 1 .. `max_sites`; `least` and `sum` both -1 (no pair named) or both 0 or more |
+
+Both readers refuse a placement cut with another key or a key missing, an unknown device, a device
+out of order or twice, a gate column that is none of the device's places, a flip that is not a
+Boolean, a width out of range, or `least` and `sum` where one is -1 and the other is not.
+
+## Placement first
+
+Both solvers find the optimum in two parts (architecture section 3), each with its own encoding; they
+compare the levels only. Neither breaks mirror symmetry: no constraint outside this note is added,
+so both solve the same problem.
+
+- **Placement.** A placement is each device's place and flip and a width bound `w`; `cflip` follows
+  from the places (a cluster with one device in each row may take either value). The **master** is
+  the whole problem without constraint 8. This is more than the rules that placement alone decides
+  (row distances, one net a gate column, the contact rule, the nets that shared nodes force, each of
+  which the master holds): it also holds every routing rule but connectivity, which it meets only
+  through the pooled connectivity cuts and the density bound below, both consequences of 8. So every
+  solution of the problem is a solution of the master, and for a placement the master's access
+  counts, each pin's and their sum, bound the access of any routing of it from above.
+- **Width bound.** The least width at which the master has a placement before any placement cut;
+  the report gives it. Widths below it are refuted by the master alone; the search starts there.
+- **Density bound.** Order the distinct `x` of the nodes that are not rails (a rail spans the cell,
+  so its side of a line does not matter). For every line between two consecutive ones and every net
+  with no fixed node (every net but the rails' VGND and VPWR): if the net has a used node on each
+  side of the line, some arc across the line carries it, whatever its layer: an edge that is on with
+  one end on each side, or a touching pair of used nodes of the net, one on each side. (Shared
+  diffusion is one node and crosses nothing.) This is the connectivity cut whose `inside` is every
+  node left of the line, so constraint 8 implies it. An arc carries one net, so the nets that cross
+  a line are at most the arcs across it.
+- **Routing call.** With a placement fixed, the solver decides constraints 1 to 9 (a fixed
+  assignment of the placement, above).
+- **Placement cut.** A placement cut names devices each at a place and flip, optionally a width
+  `w0`, and optionally an access pair `(l0, s0)`; it is the clause "some device named is elsewhere
+  or flipped the other way, or `w > w0`, or the access is not above `(l0, s0)`". Above means
+  `least > l0`, or `least = l0` and `sum > s0`; with no inputs nothing is above (both levels are 0).
+  Its **condition** is that the problem with the named devices so placed, every other device free,
+  `w <= w0` where a width is named (any width up to `max_sites` where none is), and the access above
+  `(l0, s0)` where a pair is named, has no solution. A cut whose condition holds removes no solution
+  of the problem, or, with a pair, none above the best found, which only rises. Constraint 1 is the
+  only one that names `w`, so a placement that is refuted at `w0` is refuted at every smaller width,
+  and a cut with `w0` leaves `w0 + 1` open.
+- **Search.** For `w` from 1 to `max_sites`: the master, with every cut so far, under `width <= w`
+  and, once some placement has routed, access above the best found, proposes a placement; a routing
+  call on it under the same bounds either routes (its access becomes the best, and the call is
+  repeated above it) or gives a placement cut from the devices, width and access bound that its
+  refutation needs. When the master has no placement left, the search ends if one routed, and goes
+  on to `w + 1` if none did. A cell with no inputs ends at its first routed placement. With no
+  placement routed at `max_sites`, the problem is infeasible.
+- **Re-proof,** stage by stage in fresh solvers: the solution with every variable fixed, accepted
+  with every net in one piece; every connectivity cut by its form; every placement cut by its
+  condition (connectivity cuts taken as in a routing call); then the master with every cut, which
+  must have no placement narrower than the width, and none at the width with an access above the
+  optimum. elgen re-proves so. The peer's proof is its own search: every master solve that ends a
+  width, and every routing call, is decided by CP-SAT; a placement cut that it reads from a cut
+  file is used only after a routing call has shown its condition.
+
+The peer takes its cores from CP-SAT's sufficient assumptions for infeasibility: each device, the
+width and the access bound of a routing call stand behind one assumption each. When a placement
+routes, the peer maximises `least * (A + 1) + sum` (A the number of access entries) under it in one
+call, and the call above that optimum gives the cut; elgen raises the access one step at a time.
 
 ## Fixed assignments
 
@@ -184,9 +254,12 @@ The peer encodes connectivity as a single-commodity flow and solves each level w
 worker, seed 0, deterministic time bounded over the whole solve). A net's root is its fixed node, or
 else the first device terminal on the net at the device's chosen place, so that a layout has one
 flow root and not one for each node it could start from. `python -m elbrix.peer --connectivity
-cuts` takes cuts of the form above instead, each round a fresh CP-SAT solve. The flow stays the
-default because its routing calls decide faster: on 20 placements of elMUX2B_1 at 26 sites it
-decided each in a median of 5.0 s against 6.8 s for the cuts, both within a deterministic time of
-30 (`reports/routing-calls.md`, `python -m elbrix.routing bench`, 2026-12-20). An access point there implies its conditions:
+cuts` takes cuts of the form above instead, each round a fresh CP-SAT solve. A lone routing call
+(`route`) and the whole model keep the flow, whose routing calls decide faster: on 20 placements of
+elMUX2B_1 at 26 sites it decided each in a median of 5.0 s against 6.8 s for the cuts, both within
+a deterministic time of 30 (`reports/routing-calls.md`, `python -m elbrix.routing bench`,
+2026-12-20). The placement-first search takes the cuts, because its routing calls hand them to the
+master, which then stops proposing what they refute: on tstNEXTW_1 (`tests/cases/gen/master`) the
+flow took 33 master calls in about 10 minutes and the cuts 3 in 23 s. An access point there implies its conditions:
 one auxiliary Boolean for each pad and stub list implies every edge of the list off, and the point
 implies some pad auxiliary and some stub auxiliary.
