@@ -842,3 +842,12 @@ Three more came up while the cases of ``tests/cases/gen/master`` were built:
      - None: the case stays in as a listed miss (the master proposes tstNEXTW_1's ``apart.toml``).
        Whether the bound refutes any width of elMUX2B_1 by itself was not measured.
      - ``tests/peer/test_master_cases.py::test_bound_skips`` (xfail), ``plan:case:bound-skips``
+
+``make generator-bench`` (2026-12-20, ``reports/generator.md``) proves elINV_1 and elCONB_1 with both
+solvers and does not prove elMUX2B_1. Under its six clusters the master alone has no placement below
+18 sites. At 18 sites elgen proposed 46 placements, none routed (each cut named 1 to 7 devices of a
+core minimised by z3), and the master then had none left, after 3,695 s of one core. At 19 sites 54
+more did not route before z3's largest count ran out (7,665 s). These are the search's findings
+and are not re-proved. The peer did not get past 17 sites within a deterministic time of 600, with
+cuts or with the flow. The one-finger mux (``tests/cases/gen/mux``) went the same way: no placement
+routed up to 16 sites, and the count of 1,000,000,000 ran out at 17.

@@ -20,7 +20,7 @@ elgen: cellx: z3 ended unknown (sat.canceled) in a routing call after rlimit cou
 
 def test_trace_record():
     record = bench.trace_record(TRACE)
-    assert record["master_calls"] == 2 and record["width"] == 3
+    assert record["master_calls"] == 2 and record["width"] == 3 and record["width_bound"] == 3
     assert record["placement_cuts"] == 2
     # The last call's figures stand, not the first's or the greatest of any kind.
     assert (record["connectivity_cuts"], record["rlimit_count"], record["seconds"]) == (107, 460389342, 478.3)
@@ -87,3 +87,22 @@ def test_missing_and_garbled_records_fail(tmp_path):
     (folder / "elgen.txt").unlink()
     with pytest.raises(OSError):
         bench.row(folder)
+
+
+def test_width_bound_is_the_first_placement():
+    # Calls at 3 sites, then 3 refuted, then a call at 4: the bound stays 3 and the width reached is 4.
+    lines = TRACE.splitlines()
+    wider = "\n".join(lines[:7] + ["elgen: the master has no placement left at 3 sites, rlimit count 5, 480 s",
+                                   "elgen: master call 3 at 4 sites, after 481 s, places MN@2 MP@2"])
+    record = bench.trace_record(wider)
+    assert (record["width_bound"], record["width"], record["widths_refuted"]) == (3, 4, [1, 2, 3])
+
+
+def test_note_of_a_stopped_cell(tmp_path):
+    folder = _folder(tmp_path, None, None)
+    (folder / "peer.flow.json").write_text(json.dumps({**PEER, "status": "unproven", "connectivity": "flow"}))
+    text = bench.note(folder)
+    assert text.startswith("cellx: below 3 sites the master has no placement; then 2 placements at 3 sites")
+    assert "when the run stopped" in text and "The peer with flow (peer.flow.json): unproven" in text
+    (tmp_path / "proved").mkdir()
+    assert bench.note(_folder(tmp_path / "proved", REPORT, PEER)) == ""

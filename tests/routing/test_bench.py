@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -88,7 +89,7 @@ def test_cell_copy(tmp_path):
     copy = bench.copy_cell(ROOT / "cells" / "elCONB_1", tmp_path, 6, 2_000_000_000)
     text = (copy / "elCONB_1.toml").read_text()
     assert tomllib.loads(text)["solve"] == {"rlimit": 2_000_000_000, "max_sites": 6}
-    assert "rlimit = 2000000000      # z3 resource count" in text
+    assert re.search(r"^rlimit = 2000000000 +# z3's count for the solve and re-proof", text, re.M)  # the comment is kept
     assert (copy / "elCONB_1.cdl").read_text() == (ROOT / "cells" / "elCONB_1" / "elCONB_1.cdl").read_text()
 
 

@@ -40,6 +40,9 @@ def trace_record(text: str) -> dict:
         elif m := PLACES.match(line):
             record["master_calls"] = int(m[1])
             record["width"] = int(m[2])
+            record.setdefault("width_bound", int(m[2]))  # the master's first placement
+            record.setdefault("proposed", {})
+            record["proposed"][int(m[2])] = record["proposed"].get(int(m[2]), 0) + 1
         elif m := EMPTY.match(line):
             record["widths_refuted"].append(int(m[1]))
         elif m := UNKNOWN.match(line):
@@ -100,9 +103,8 @@ def row(folder: Path) -> str:
                 f"{report['master_calls']} | {report['routing_calls']} | {cuts['unroutable']} + {cuts['no_better_access']} | "
                 f"{report['cuts']} | {report['rlimit_count_solve']:,} + {report['rlimit_count_reproof']:,} | "
                 f"{float(report['seconds']):.1f} | {peer_cell} | {agree} |")
-    refuted = trace["widths_refuted"]
     reached = f"stopped at {trace.get('width', '-')} sites" + (f" ({trace['stopped']})" if trace["stopped"] else "")
-    bound = refuted[-1] + 1 if refuted else "-"
+    bound = trace.get("width_bound", "-")
     return (f"| {name} | {devices} | {clusters} | {bound} | {reached} | {trace['master_calls']} | - | "
             f"{trace['placement_cuts']} | {trace['connectivity_cuts']} | {trace['rlimit_count']:,} (solve, at the last cut) | "
             f"{trace['seconds']:.1f} | {peer_cell} | no |")
@@ -114,11 +116,11 @@ def write(folders: list[Path], run_name: str) -> str:
         "",
         "# Generator effort",
         "",
-        "Placement first (architecture section 3): elgen's master proposes placements, each decided by a",
+        "Placement first (*Elbrix architecture*, section 3): elgen's master proposes placements, each decided by a",
         "routing call; a placement that does not route, or routes without beating the best access, is cut by",
         "the core of its call. elgen then re-proves stage by stage (every connectivity cut by its form, every",
         "placement cut by its condition, the master with every cut). The peer runs the same search with its",
-        "own CP-SAT encoding. Both ran at the same time, each on one core. Levels are width, least and sum",
+        "own CP-SAT encoding. Each solver runs as one single-threaded process. Levels are width, least and sum",
         "access. Placement cuts are given as unroutable + no better access; the rlimit count as solve +",
         "re-proof. A row without a proved optimum says where the run stopped, from elgen's trace.",
         "",
@@ -127,7 +129,31 @@ def write(folders: list[Path], run_name: str) -> str:
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     lines += [row(folder) for folder in folders]
+    notes = [note(folder) for folder in folders]
+    notes = [text for text in notes if text]
+    if notes:
+        lines += ["", "## Cells without a proved optimum", ""] + notes
     return "\n".join(lines) + "\n"
+
+
+def note(folder: Path) -> str:
+    """For a cell whose elgen run stopped: what its trace says, width by width, and the peer's other runs."""
+    if (folder / "elgen" / "report" / f"{folder.name}.json").exists():
+        return ""
+    trace = trace_record((folder / "elgen.txt").read_text())
+    parts = []
+    for width, count in sorted(trace.get("proposed", {}).items()):
+        ended = "and the master then had none left" if width in trace["widths_refuted"] else "when the run stopped"
+        parts.append(f"{count} placements at {width} sites, none routed, {ended}")
+    text = (f"{folder.name}: below {trace.get('width_bound', '-')} sites the master has no placement; then "
+            + "; ".join(parts) + ". These are the search's findings, not re-proved, because the run ended unknown.")
+    for other in sorted(folder.glob("peer.*.json")):
+        record = compare.read_json(other)
+        text += (f" The peer with {record.get('connectivity')} ({other.name}): {record.get('status')}, "
+                 f"{record.get('master_calls')} master calls, {record.get('routing_calls')} routing calls, "
+                 f"width bound {record.get('width_bound')}, deterministic time {float(record.get('deterministic_time', 0)):.0f}, "
+                 f"{float(record.get('seconds', 0)):.0f} s.")
+    return text
 
 
 def main(args) -> int:

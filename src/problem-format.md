@@ -260,6 +260,6 @@ elMUX2B_1 at 26 sites it decided each in a median of 5.0 s against 6.8 s for the
 a deterministic time of 30 (`reports/routing-calls.md`, `python -m elbrix.routing bench`,
 2026-12-20). The placement-first search takes the cuts, because its routing calls hand them to the
 master, which then stops proposing what they refute: on tstNEXTW_1 (`tests/cases/gen/master`) the
-flow took 33 master calls in about 10 minutes and the cuts 3 in 23 s. An access point there implies its conditions:
+flow took 33 master calls in about 10 minutes and the cuts 3 in 23 s. On elMUX2B_1 neither decided a width: within a deterministic time of 600 the flow made 94 routing calls at 17 sites and the cuts did not finish their first (`reports/generator.md`). An access point there implies its conditions:
 one auxiliary Boolean for each pad and stub list implies every edge of the list off, and the point
 implies some pad auxiliary and some stub auxiliary.
