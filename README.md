@@ -11,7 +11,7 @@ The cells are characterised with the project's own ngspice runs and routed in re
 Built today: elINV_1, elTAPVPWRVGND_1 and elCONB_1, with every view, and a small routed block.
 elMUX2B_1, the boosted mux, has its schematic (two-finger pass transistors, 16 devices) and its bench,
 mux2b_boost, which signoff runs on the schematic until the layout lands; no legal layout of it is
-known yet. Its select-edge study is `reports/mux2b-study.md`. The thesis's switch there gains pfet
+known yet, and the generator's search has not proved it (`reports/generator.md`). Its select-edge study is `reports/mux2b-study.md`. The thesis's switch there gains pfet
 halves beside the pass transistors, because a live select edge with the new data already high would
 otherwise leave the mux node below the restorer's threshold. What is not
 built or not met yet is in `signoff/pending`, the one list of it.

@@ -19,8 +19,9 @@ calls, placement cuts) and constraint 9 (clusters) to results worked out from th
   stands at the gate column of an nfet whose contacts differ, because a tall cover on either contact
   keeps its node out.
 
-The peer runs with `--connectivity cuts` in every case. Its routing calls then hand connectivity cuts
-to its master, as elgen's do, and the master stops proposing what they refute. With the flow the
+The peer runs with `--connectivity cuts` in every case, its default in the placement-first search.
+Its routing calls then hand connectivity cuts to its master, as elgen's do, and the master stops
+proposing what they refute. With the flow the
 master learns nothing from a routing call and proposes every flip of every placement. On tstNEXTW_1
 it made 33 master calls in 10 minutes (`compare --max-deterministic-time 100`), against 3 calls in
 23 s with cuts.
