@@ -7,6 +7,7 @@
 #include <memory>
 #include <numeric>
 #include <set>
+#include <tuple>
 #include <z3++.h>
 
 #include "error.hpp"
@@ -665,6 +666,7 @@ Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options)
 
     auto truth = [&](const z3::expr& e) { return best->eval(e, true).is_true(); };
     auto take = [&]() {
+        S.net.clear(), S.on.clear(), S.flag.clear(), S.place.clear(), S.flip.clear(), S.access.clear();
         for (int v = 0; v < E.V; ++v) {
             int net = 0;
             for (int n = 1; n <= E.K; ++n)
@@ -682,6 +684,17 @@ Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options)
         for (auto& f : E.flip) S.flip.push_back(truth(f));
         for (auto& [ok, i] : E.points)
             if (truth(ok)) S.access[P.nets[P.access[i].net - 1]].push_back({P.access[i].x, P.access[i].y});
+    };
+    // The least and the sum of the input pins' access counts in the last solution taken.
+    auto counts = [&]() {
+        long least = E.per_pin.empty() ? 0 : -1, sum = 0;
+        for (auto& pts : E.per_pin) {
+            long count = 0;
+            for (unsigned j = 0; j < pts.size(); ++j) count += truth(pts[j]);
+            least = least < 0 ? count : std::min(least, count);
+            sum += count;
+        }
+        return std::make_pair(least, sum);
     };
     auto one = [&](const z3::expr& bound) {
         z3::expr_vector a(c);
@@ -715,13 +728,7 @@ Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options)
         S.sites = F.width;
         if (ok) {
             take();
-            long least = E.per_pin.empty() ? 0 : -1, sum = 0;
-            for (size_t p = 0; p < E.per_pin.size(); ++p) {
-                long count = 0;
-                for (unsigned j = 0; j < E.per_pin[p].size(); ++j) count += truth(E.per_pin[p][j]);
-                least = least < 0 ? count : std::min(least, count);
-                sum += count;
-            }
+            auto [least, sum] = counts();
             S.levels = {{"width_sites", F.width, "min"}, {"least_access", least, "max"}, {"sum_access", sum, "max"}};
         }
         S.seconds = seconds();
@@ -813,15 +820,8 @@ Solution solve(const Problem& P, const CellSpec& C, const SolveOptions& options)
                         if (options.trace) std::cerr << "elgen: master call " << S.master_calls << " at " << w << " sites routes, " << seconds() << " s\n";
                         have = true;
                         width = w;
-                        S.net.clear(), S.on.clear(), S.flag.clear(), S.place.clear(), S.flip.clear(), S.access.clear();
                         take();
-                        least = E.per_pin.empty() ? 0 : -1, sum = 0;
-                        for (auto& pts : E.per_pin) {
-                            long count = 0;
-                            for (unsigned j = 0; j < pts.size(); ++j) count += truth(pts[j]);
-                            least = least < 0 ? count : std::min(least, count);
-                            sum += count;
-                        }
+                        std::tie(least, sum) = counts();
                         if (E.per_pin.empty()) break;  // nothing to raise: the first routed placement is the optimum
                         continue;
                     }

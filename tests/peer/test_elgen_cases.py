@@ -5,15 +5,11 @@ The optima are worked out from the template in "Small grid problems".
 
 import json
 import shutil
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, elgen, peer
 
-ELGEN = ROOT / "build" / "elgen" / "elgen"
-RULES = ROOT / "tech" / "elsite.toml"
 CASES = ROOT / "tests" / "cases" / "gen" / "problems"
 
 HAND = {
@@ -21,16 +17,6 @@ HAND = {
     "tstNSEP_1": (5, 0, 0),
     "tstNTIE_1": (3, 12, 12),
 }
-
-
-def peer(*args):
-    return subprocess.run([sys.executable, "-m", "elbrix.peer", *map(str, args)], capture_output=True, text=True,
-                          cwd=ROOT, env={"PYTHONPATH": str(ROOT / "python"), "PATH": "/usr/bin:/bin"})
-
-
-def elgen(cell_dir, out):
-    assert ELGEN.is_file(), f"{ELGEN} is not built"
-    return subprocess.run([ELGEN, "--rules", RULES, "--cell", cell_dir, "--out", out], capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("cell", sorted(HAND))

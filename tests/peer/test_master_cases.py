@@ -3,30 +3,16 @@ import json
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, ELGEN, RULES, elgen, peer
 
-ELGEN = ROOT / "build" / "elgen" / "elgen"
-RULES = ROOT / "tech" / "elsite.toml"
 CASES = ROOT / "tests" / "cases" / "gen" / "master"
 
 PLACES = re.compile(r"master call (\d+) at (\d+) sites.* places (.+)$")
 ROUTES = re.compile(r"master call (\d+) at (\d+) sites routes")
 UNROUTABLE = re.compile(r"master call (\d+) at (\d+) sites .*: unroutable")
-
-
-def elgen(cell_dir, out, *args):
-    assert ELGEN.is_file(), f"{ELGEN} is not built"
-    return subprocess.run([ELGEN, "--rules", RULES, "--cell", cell_dir, "--out", out, *map(str, args)],
-                          capture_output=True, text=True)
-
-
-def peer(*args):
-    return subprocess.run([sys.executable, "-m", "elbrix.peer", *map(str, args)], capture_output=True, text=True,
-                          cwd=ROOT, env={"PYTHONPATH": str(ROOT / "python"), "PATH": "/usr/bin:/bin"})
 
 
 def cell_from(tmp_path, cell, toml, cdl=None):

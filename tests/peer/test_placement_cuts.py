@@ -4,24 +4,10 @@ peer's check before use.
 """
 
 import json
-import subprocess
-import sys
 
-from conftest import ROOT
+from conftest import ROOT, elgen, peer
 
-ELGEN = ROOT / "build" / "elgen" / "elgen"
-RULES = ROOT / "tech" / "elsite.toml"
 INV = ROOT / "cells" / "elINV_1"
-
-
-def elgen(out, *args):
-    assert ELGEN.is_file(), f"{ELGEN} is not built"
-    return subprocess.run([ELGEN, "--rules", RULES, "--cell", INV, "--out", out, *args], capture_output=True, text=True)
-
-
-def peer(*args):
-    return subprocess.run([sys.executable, "-m", "elbrix.peer", *map(str, args)], capture_output=True, text=True,
-                          cwd=ROOT, env={"PYTHONPATH": str(ROOT / "python"), "PATH": "/usr/bin:/bin"})
 
 
 def levels(path):
@@ -29,7 +15,7 @@ def levels(path):
 
 
 def test_each_reads_the_others_placement_cuts(tmp_path):
-    run = elgen(tmp_path / "z3", "--cuts-out", tmp_path / "z3.cuts.json")
+    run = elgen(INV, tmp_path / "z3", "--cuts-out", tmp_path / "z3.cuts.json")
     assert run.returncode == 0, run.stderr
     made = json.loads((tmp_path / "z3.cuts.json").read_text())["placement_cuts"]
     assert made, "elINV_1's search cuts placements"
@@ -40,7 +26,7 @@ def test_each_reads_the_others_placement_cuts(tmp_path):
     assert levels(tmp_path / "peer.json") == levels(report) == [3, 6, 6]
     # With elgen's cuts checked and used, the peer's master has little left to propose.
     assert json.loads((tmp_path / "peer.json").read_text())["master_calls"] < len(made)
-    run = elgen(tmp_path / "again", "--cuts-in", tmp_path / "peer.cuts.json")
+    run = elgen(INV, tmp_path / "again", "--cuts-in", tmp_path / "peer.cuts.json")
     assert run.returncode == 0, run.stderr
     assert levels(tmp_path / "again" / "report" / "elINV_1.json") == [3, 6, 6]
 
@@ -53,7 +39,7 @@ def test_a_false_placement_cut_is_caught_by_both(tmp_path):
                                                  "width": 0, "least": -1, "sum": -1}]}
     path = tmp_path / "false.cuts.json"
     path.write_text(json.dumps(false_cut))
-    run = elgen(tmp_path / "z3", "--cuts-in", path)
+    run = elgen(INV, tmp_path / "z3", "--cuts-in", path)
     assert run.returncode == 1
     assert "placement cut 0" in run.stderr and "nothing written" in run.stderr
     assert not (tmp_path / "z3" / "report" / "elINV_1.json").exists()
@@ -76,5 +62,5 @@ def test_garbled_bound_refused_by_elgen(tmp_path):
                             ({"bound": 1}, "unknown key 'bound'")]:
         path = tmp_path / "garbled.cuts.json"
         path.write_text(json.dumps({**base, "placement_cuts": [{**entry, **change}]}))
-        run = elgen(tmp_path / "z3", "--cuts-in", path)
+        run = elgen(INV, tmp_path / "z3", "--cuts-in", path)
         assert run.returncode == 1 and message in run.stderr, (change, run.stderr)

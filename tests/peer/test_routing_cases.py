@@ -4,29 +4,13 @@ What each case must show is worked out in tests/cases/gen/routing/README.md.
 """
 
 import json
-import os
 import re
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, elgen, peer
 
-ELGEN = ROOT / "build" / "elgen" / "elgen"
-RULES = ROOT / "tech" / "elsite.toml"
 CASES = ROOT / "tests" / "cases" / "gen" / "routing"
-
-
-def elgen(cell_dir, out, *args):
-    assert ELGEN.is_file(), f"{ELGEN} is not built"
-    return subprocess.run([ELGEN, "--rules", RULES, "--cell", cell_dir, "--out", out, *map(str, args)],
-                          capture_output=True, text=True)
-
-
-def peer(*args):
-    return subprocess.run([sys.executable, "-m", "elbrix.peer", *map(str, args)], capture_output=True, text=True,
-                          cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT / "python")})
 
 
 def reported(out, cell):

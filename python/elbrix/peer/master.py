@@ -69,16 +69,20 @@ def _add_cut(master: Encoding, cut: cutting.PlacementCut):
     m.add_bool_or(clause)
 
 
+def _placed(router: Encoding, name: str, d: int, k: int, flipped: bool):
+    # A label under which device d stands at its place k, flipped or not.
+    m = router.model
+    label = m.new_bool_var(name)
+    m.add_bool_and([router.choice[d][k], router.flip[d] if flipped else router.flip[d].Not()]).only_enforce_if(label)
+    return label
+
+
 def _holds(router: Encoding, rsearch: Search, budget: _Budget, record: dict, cut: cutting.PlacementCut, i: int) -> int:
     # A placement cut from elsewhere is checked by its condition before it is used: the named devices
     # so placed, every other device free, w <= width and the access above (least, sum) where named,
     # must have no solution.
     m = router.model
-    labels = []
-    for d, k, flipped in cut.devices:
-        label = m.new_bool_var(f"given_{i}_{d}")
-        m.add_bool_and([router.choice[d][k], router.flip[d] if flipped else router.flip[d].Not()]).only_enforce_if(label)
-        labels.append(label)
+    labels = [_placed(router, f"given_{i}_{d}", d, k, flipped) for d, k, flipped in cut.devices]
     if cut.width:
         label = m.new_bool_var(f"given_{i}_width")
         m.add(router.width <= cut.width).only_enforce_if(label)
@@ -131,12 +135,7 @@ def solve(problem: Problem, max_deterministic_time: float, connectivity: str, po
             # The routing call: each device, the width and the access bound behind a label.
             m = router.model
             call = counts["master_calls"]
-            labels = []
-            for d, (k, flipped) in enumerate(placed):
-                label = m.new_bool_var(f"call_{call}_{d}")
-                flip = router.flip[d] if flipped else router.flip[d].Not()
-                m.add_bool_and([router.choice[d][k], flip]).only_enforce_if(label)
-                labels.append(label)
+            labels = [_placed(router, f"call_{call}_{d}", d, k, flipped) for d, (k, flipped) in enumerate(placed)]
             narrow = m.new_bool_var(f"call_{call}_width")
             m.add(router.width <= sites).only_enforce_if(narrow)
             routed = False
@@ -147,7 +146,7 @@ def solve(problem: Problem, max_deterministic_time: float, connectivity: str, po
                 counts["routing_calls"] += 1
                 # A placement that routes is taken at once to its best access: CP-SAT maximises
                 # least, then sum, in one objective; the call that follows, above that, gives the cut.
-                raise_access = bool(problem.inputs) and (not have or bound is not None) and not routed
+                raise_access = bool(problem.inputs) and not routed
                 if raise_access:
                     m.maximize(router.least * (len(problem.access) + 1) + router.total)
                 code = budget.spend(rsearch, lambda: rsearch.settle(record))
