@@ -566,6 +566,12 @@ the mux2b_boost definitions) went to one reviewer with the issue's requirements,
      - low
      - Fixed: the comment gives the time.
      - ``cells/elMUX2B_1/elMUX2B_1.cdl``
+   * - M8
+     - The 2.5 V peak limit named no data edge; sky130_fd_sc_hd__buf_8 on A1 exceeds it at tt.
+       elINV_1's ss rise at 0.12 pF (1.51 to 1.54 ns) was called inside 1.5 ns.
+     - medium
+     - Reworded; no circuit changed.
+     - open: ``elbrix:spec:mux2b_peak_limit``
 
 The reviewer also checked and found no fault in the swing over all eight select-edge histories,
 glitches on X across select edges with both inputs high, start-up with VDD ramped over 1 ns, the

@@ -14,7 +14,7 @@ mux_compare are not built yet (`signoff/pending`).
 the waveforms it writes. The same table and figures serve every boosted cell (elXOR2_1 next): a cell
 is described by its select pin, its two sides (data pin and pass-gate net) and its inner nets.
 
-Histories, one step each, with a 0.05 ns input slew unless named slow:
+Histories, one step each, with a 0.05 ns (20-80 %) input slew unless named slow:
 - data edges after a rising edge, after a falling edge, after a long idle (1 us) and after a long
   high hold (1 us), on both sides;
 - slow data edges (1.5 ns);
